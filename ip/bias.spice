@@ -1,0 +1,79 @@
+* All currents derive from the beta multiplier's 10 uA, set by XRS.
+.subckt bias vbn vcn vbp vbn2 vgf vgfn vwell vret vref vdd vss
+
+* BETA MULTIPLIER
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ weak inversion, so I = n UT ln(K) / Rs
+XMN2 pb nb ns vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ K = 4
+XRS ns vss vss sky130_fd_pr__res_high_po w=1 l=19.6 $ about 6.8 kOhm for 10 uA
+XMP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* START-UP
+* XMS1 keeps st high until the loop conducts; XMS3 then stops pulling pb.
+XMS1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.1 uA pull-up
+XMS2 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PREAMPLIFIER BIAS
+XMP3 vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=1 ad=0.45 as=0.45 pd=3.66 ps=3.66 $ 1/26 of the 260 uA sink
+XMP4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/4 of the 40 uA load
+XMB2 vbp vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
+XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two Vgs, so the fold node sits near 0.5 V
+XMB4 nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SHAPER AND BUFFER BIAS
+XMP6 vbn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB5 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INPUT LEVEL REPLICA
+* A 1/20 copy of the preamplifier in unity gain, so that vlev sees XM1's current and drain voltage.
+XML dl vlev vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one finger of the input device
+XMLS dl vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ widths set for 1/20 of the currents, not of the widths: narrow devices run weak
+XMLC vlev vcn dl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLP vlev vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=2 ad=0.25 as=0.25 pd=2.28 ps=2.28
+XCL vlev vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, closes the replica's unity-gain loop
+XBR vlev vref vref vbn2 vdd vss bias_nbuf
+XBT vlev vret vret vbn2 vdd vss bias_nbuf
+* WELL LEVEL
+XMLW vlw vlw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ at a tenth of the density, about 0.15 V above the input, reverse-biasing the units' sources
+XMB8 vlw vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA
+XBW vlw vwell vwell vbn2 vdd vss bias_nbuf
+XCW vwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF filter
+XCT vret vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, takes the units' return currents
+
+* FEEDBACK GATE REPLICA
+* A saturated device at I passes, in triode at the same Vsg, 1/gms(I); with I from the
+* beta multiplier that resistance follows XRS.
+XMR1 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR2 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR3 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR4 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP7 nr pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/95 of the reference
+XMB9 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7 vgr nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 3.7 nA, UT/I near one device's 29 MOhm
+XBG vgr vgf vgf pb vdd vss bias_pbuf
+XBN vgr vgfn vgfn pb vdd vss bias_pbuf
+XCG vgf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCN vgfn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF against the step that the near gates couple in
+.ends bias
+
+* Unity-gain buffer with NMOS input, for levels near the input's.
+.subckt bias_nbuf inp inn out vbn2 vdd vss
+XMT t vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+XM1 d1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps XM1 out of triode
+XM4 out d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_nbuf
+
+* Unity-gain buffer with PMOS input, for vgf down to 0.15 V.
+.subckt bias_pbuf inp inn out pb vdd vss
+XMT t pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+XM1 d1 inp t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 out inn t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_pbuf

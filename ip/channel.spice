@@ -1,0 +1,21 @@
+* Wire loads are estimates for the schematic: 2 fF per 10 um of minimum metal over the
+* routes of the floor plan, rounded up.
+.subckt channel in out comp vtp inject rst hold sample clk trim0 trim1 trim2 trim3 trim4 tsel0 tsel1 gsel0 gsel1 vdd vss
+XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref vdd vss bias
+XP in pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd vss preamp
+XZ pa y x vret vgf vgfn vwell trim0 trim1 trim2 trim3 trim4 vdd vss pole_zero
+XS pa y x out vref vbn2 tsel0 tsel1 gsel0 gsel1 vdd vss shaper
+XC out hold sample clk comp vdd vss comparator
+
+* WIRE LOADS
+CWIN in vss 20f
+CWPA pa vss 40f
+CWY y vss 10f
+CWX x vss 30f
+CWOUT out vss 30f
+CWGF vgf vss 60f
+CWGN vgfn vss 60f
+CWRT vret vss 60f
+CWWL vwell vss 60f
+CWRF vref vss 40f
+.ends channel

@@ -1,0 +1,34 @@
+* The input sits at VDD - Vsg of XM1; pa rests about 100 mV above it with 1 nA of leakage.
+.subckt preamp in pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd vss
+XA in pa vbn vcn vbp vdd vss preamp_amp
+XF in pa vgf vgfn vwell vret rst vdd vss preamp_feedback
+XI in vtp inject vss preamp_inject
+.ends preamp
+
+* The loop benches break the loop between preamp_feedback and preamp_amp.
+.subckt preamp_amp in pa vbn vcn vbp vdd vss
+XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=120 ps=120 $ lvt for headroom at ss_cold; 220 uA near weak inversion for gm
+XM2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ 260 uA sink, long for low noise current
+XM3 pa vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ cascode, 40 uA
+XM4 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ 40 uA load, no cascode to keep pa's upper headroom
+XCC pa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, sets the dominant pole with Cd's branch
+.ends preamp_amp
+
+.subckt preamp_feedback in pa vgf vgfn vwell vret rst vdd vss
+XCF in pa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, the unit of Cd
+XMF pa in vret vgf vgfn vwell fb_unit $ well on vwell as in the array, so that the array copies it
+
+* RESET
+XRN pa rst in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size for small charge injection
+XRP pa rstb in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends preamp_feedback
+
+* Test injection: inject high pulls the bottom plate from vtp to ground, which takes Cinj*vtp
+* of electrons' sign out of the input.
+.subckt preamp_inject in vtp inject vss
+XIP inj inject vtp vtp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt so that vtp near 1 V still turns it on
+XIN inj inject vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCI in inj sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF
+.ends preamp_inject
