@@ -9,7 +9,7 @@ preamp_loop: loop gain of the preamplifier with the detector and the rest of the
 
 * CHANNEL BLOCKS
 * Wired as the channel, except that the amplifier's input ina is apart from the input node in.
-XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref vdd 0 bias
+XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref 0 vdd 0 bias
 XA ina pa vbn vcn vbp vdd 0 preamp_amp
 XF in pa vgf vgfn vwell vret rst vdd 0 preamp_feedback
 XI in vtp inject 0 preamp_inject

@@ -1,5 +1,5 @@
 * All currents derive from the beta multiplier's 10 uA, set by XRS.
-.subckt bias vbn vcn vbp vbn2 vgf vgfn vwell vret vref vdd vss
+.subckt bias vbn vcn vbp vbn2 vgf vgfn vwell vret vref rst vdd vss
 
 * BETA MULTIPLIER
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ weak inversion, so I = n UT ln(K) / Rs
@@ -15,13 +15,15 @@ XMS2 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMS3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PREAMPLIFIER BIAS
-XMP3 vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=1 ad=0.45 as=0.45 pd=3.66 ps=3.66 $ 1/26 of the 260 uA sink
-XMP4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/4 of the 40 uA load
-XMB2 vbp vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 vbnd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 vbnd vbnd vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.89 as=0.89 pd=6.74 ps=6.74 $ 1/26 of the 260 uA sink
+XMP4 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/4 of the 40 uA load
+XMB2 vbpd vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP5 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
 XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two Vgs, so the fold node sits near 0.5 V
 XMB4 nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XG vbnd vbpd vbn vbp rst vdd vss bias_gate_filter
 
 * SHAPER AND BUFFER BIAS
 XMP6 vbn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +32,7 @@ XMB5 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * INPUT LEVEL REPLICA
 * A 1/20 copy of the preamplifier in unity gain, so that vlev sees XM1's current and drain voltage.
 XML dl vlev vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one finger of the input device
-XMLS dl vbn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ widths set for 1/20 of the currents, not of the widths: narrow devices run weak
+XMLS dl vbn vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=2 ad=1.26 as=1.26 pd=9.28 ps=9.28 $ widths set for 1/20 of the currents, not of the widths: narrow devices run weak
 XMLC vlev vcn dl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLP vlev vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=2 ad=0.25 as=0.25 pd=2.28 ps=2.28
 XCL vlev vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, closes the replica's unity-gain loop
@@ -77,3 +79,27 @@ XM2 out inn t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_pbuf
+
+* The preamplifier's sink and load gates, and the level replica's, are filtered: through a
+* mirror of 26, the bias devices' own noise was 1700 e of ENC. Four long NMOS in triode (about 1.2 MOhm) and 10 pF put the corner
+* near 13 kHz, below the shaper's band; reset shorts them so that the gates settle at
+* power-up in the bias block's own time.
+.subckt bias_gate_filter vbn vbp vbnf vbpf rst vdd vss
+XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRN1 vbn vdd n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate on vdd, 300 kOhm each; at 0.42 um wide the card gives nan at ss_hot
+XRN2 n1 vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN3 n2 vdd n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN4 n3 vdd vbnf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNN vbn rst vbnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bypass during reset
+XSNP vbn rstb vbnf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCN vbnf vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF
+XRP1 vbp vdd p1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NMOS too, since vbp sits near 0.5 V
+XRP2 p1 vdd p2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP3 p2 vdd p3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP4 p3 vdd vbpf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPN vbp rst vbpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSPP vbp rstb vbpf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCP vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF to vdd, which the load's source follows
+.ends bias_gate_filter
+

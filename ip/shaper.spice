@@ -72,7 +72,7 @@ XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XM4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5 out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=19 ps=19 $ 4x the load for 40 uA and no systematic offset
 XM6 out vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ 40 uA
-XRZ d2 cz vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kOhm nulling resistor, above 1/gm of XM5
+XRZ d2 cz vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kOhm nulling resistor, 65 degrees at ff_cold's settings
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF Miller capacitor
 .ends sh_amp
 
