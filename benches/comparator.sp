@@ -18,31 +18,34 @@ vclock clock_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclock clock_src clk 200
 
 * SWITCH CONTROLS
-* The logic moves hold and sample just after each falling clock edge.
+* The logic moves hold and sample 2 ns after each falling clock edge. Hold opens
+* once, and sample opens for one cycle in two, so every decision is taken on a
+* freshly held signal.
 vhold hold 0 pulse({vdd} 0 {2u + skew} 3n 3n 1 2)
 vsample sample 0 pulse({vdd} 0 {first} 3n 3n {1u - 3n} 2u)
 
 * SHAPER OUTPUT
 * The source stands for the shaper's output stage, about 5 kOhm with 2 pF of
-* compensation and wiring. Its rest level is vdd*2/3 so that it tracks the
-* supply of each corner.
+* compensation and wiring. Its rest level is vdd*2/3, about 1.2 V at tt, so that
+* it tracks the supply of each corner. The ramp crosses the held baseline at 0.2 mV
+* a decision.
 vshaper shaper 0 pwl(0 {vcm} {first - 0.2u} {vcm} {first} {vcm - span/2}
 + {first + 2u*(decisions - 1)} {vcm + span/2} {first + 2u*decisions} {vcm + span/2})
 rshaper shaper in 5k
 cshaper in 0 2p
 
 xdut in hold sample clk comp vdd 0 comparator
-cload comp 0 5f
+cload comp 0 5f $ logic input and its wire
 
 .control
-* The held baseline drifts by tens of uV per cycle at the default reltol, which is
-* charge lost in the integration, so the run is held to a tighter tolerance.
+* At the default reltol the held baseline drifts by tens of uV a cycle, which is
+* integration error in the charge on the floating caps, so the run is held tighter.
 option reltol=1e-5
 save v(in) v(comp) i(vsupply)
 tran 5n $&stop
 
 * BASELINE
-* Levels are read just before each switch edge, so the switch's own charge
+* Levels are read just before each switch edge, so the switches' own charge
 * injection counts in the offset.
 let hold_time = 2u + skew - 0.5n
 meas tran baseline find v(in) at=$&hold_time
@@ -68,10 +71,10 @@ let half = vdd/2
 let trip = 0
 let index = 1
 while index < count
-  if decision[index] > vdd/2 and decision[index - 1] < vdd/2
+  if decision[index] > half and decision[index - 1] < half
     let transitions = transitions + 1
     let trip = (level[index] + level[index - 1])/2
-    let rise_time = first + 0.5u + 2u*index
+    let rise_time = first - skew + 501n + 2u*index
   end
   let index = index + 1
 end

@@ -25,13 +25,14 @@ First review
      - The feedback unit is a T of three lvt PMOS (Ra, Rb, Rc), one 0.42/20 um device each, so
        each element's RC is near 2 us and the middle node's near 1 us. Fractional bits keep Ra
        and Rb and shorten Rc.
-     - code_sweep bench, rows sweep_monotonic and sweep_step_spread at every corner: at tt
-       monotonic, largest step 45% off the mean, zero crossing at code 17.5.
+     - code_sweep bench, rows sweep_monotonic and sweep_step_spread at every corner: monotonic,
+       largest step 20% off the mean at tt and 28% at ss_hot, zero crossing at code 17.3 at tt.
    * - With R1 between x and the summing node, the on units load x and the search ends at
        code 0.
      - breaks gain, code, undershoot
      - R1 is ahead of Cd only, and the array's near ends sit on pa (see the second table,
-       case 1). The zero then needs 10/(1 - R1 Cd/(Rf Cf)) units; the fixed part is 8.25 units.
+       first case). The zero then needs 10/(1 - R1 Cd/(Rf Cf)) units; the fixed part is 8.25
+       units.
      - pulse bench (gain, peaking, undershoot at codes 16 and 0) and channel bench (found
        code) at every corner.
    * - Switching a bit by its gates dumps channel charge into x and onto vgf.
@@ -56,7 +57,8 @@ First review
      - breaks code, undershoot
      - Matched transmission gates with dummies onto two matched 1 pF MIM caps; narrow input
        pair.
-     - comparator bench over 30 samples (mean and sigma of the offset).
+     - comparator bench, row comparator_offset: sigma 1.13 mV over 30 samples (whole
+       sign-off run).
    * - The hold opened on the comparator's edge and the read came one cycle early; the
        comparator kept firing into out after the search.
      - breaks undershoot
@@ -92,7 +94,8 @@ Second review
      - The array's near ends sit on pa and R1 is in series with Cd alone; the fixed units are
        recentred. The wells of Mf and the array sit on the quiet vwell rather than the near
        end, since a well on pa couples pa into x past R1 (2.5% of the peak a unit).
-     - code_sweep bench: the peak moves by 6% from code 0 to code 31 at tt.
+     - pulse bench, gain and undershoot at codes 16 and 0; channel bench, found code 14 to 16
+       at the four corners and 3 to 19 over ten mismatch samples (whole sign-off run).
    * - A 1 MHz clock has no rising and falling edges 5 us apart.
      - breaks the 5 us compare
      - inject rises on the falling edge at 2.0 us, sample opens at 7.0 us, the comparator

@@ -13,23 +13,47 @@ XRA mid vg far well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd
 XRC mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Rc = 2/3 Ra
 .ends fb_unit
 
+* The fractions' Rc is made of parallel copies of Ra's device. Shorter devices gave weights
+* that moved by 10% between ss_cold and ff_cold. The counts are set from the code sweep, since
+* near weak inversion the weights do not follow Rt exactly.
+
 * Rc = Ra/5 for 7 device resistances
 .subckt fb_unit_half near far ret vg vgn well
 XRB near vgn mid well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRA mid vg far well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRC mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC mid ret vgn well fb_rc5
 .ends fb_unit_half
 
-* Rc = Ra/12 for 14
+* Rc = Ra/13 for 15, which measured a quarter of a unit at 5 us
 .subckt fb_unit_quarter near far ret vg vgn well
 XRB near vgn mid well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRA mid vg far well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRC mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.67 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC1 mid ret vgn well fb_rc5
+XRC2 mid ret vgn well fb_rc5
+XRC3 mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC4 mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC5 mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends fb_unit_quarter
 
-* Rc = Ra/26 for 28
+* Rc = Ra/32 for 34, which measured an eighth of a unit at 5 us
 .subckt fb_unit_eighth near far ret vg vgn well
 XRB near vgn mid well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRA mid vg far well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRC mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.77 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC1 mid ret vgn well fb_rc5
+XRC2 mid ret vgn well fb_rc5
+XRC3 mid ret vgn well fb_rc5
+XRC4 mid ret vgn well fb_rc5
+XRC5 mid ret vgn well fb_rc5
+XRC6 mid ret vgn well fb_rc5
+XRC7 mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRC8 mid vgn ret well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends fb_unit_eighth
+
+* Five of Ra's device in parallel
+.subckt fb_rc5 a b vg well
+XM1 a vg b well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM2 a vg b well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM3 a vg b well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4 a vg b well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM5 a vg b well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends fb_rc5
