@@ -110,3 +110,11 @@ One pulse for both settings
 With tsel chosen from the first pulse and gsel from the same pulse, the gain came out at
 21.4 mV/fC at tt, because tsel moves the gain by some 4%. The production trim now takes a
 second pulse at the new tsel for gsel, and the gain is 20.0 mV/fC at tt (pulse bench).
+
+INL when fast and hot (open)
+----------------------------
+At ff, 1.9 V and 85 C the INL is 2.9% and pa comes within 0.26 V of VDD at a 20 fC peak
+(rows inl_ff_hot and levels_headroom_ff_hot of the whole sign-off run). A load of twice the
+width (40/2 um) gave 3.07% and 0.23 V (scratch copy), so the load's headroom is not the main
+cause. vgf sits at 1.1 V there and the units run deepest in weak inversion, which points at
+their nonlinearity. The rows stay open.
