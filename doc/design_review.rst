@@ -47,17 +47,18 @@ First review
      - Unity-gain buffers drive vgf, vgfn, vref, vret and vwell; a reset switch across Cf sets
        the input and pa; the logic waits 60 cycles; the channel bench starts from the
        operating point with reset held.
-     - startup bench, row bias_startup: 5.6 us at tt.
+     - startup bench, row bias_startup: 9.4 us at ss_cold, the worst corner (whole sign-off
+       run).
    * - The standard pfet_01v8 leaves vgf negative at ss_cold.
      - breaks the function at ss_cold
      - Mf, the array and the replica are pfet_01v8_lvt; the input device is lvt too.
-     - levels bench, rows levels_vgf (vgf at least 0.2 V) and levels_headroom: vgf 0.24 V at
-       ss_cold, 0.68 V at tt.
+     - levels bench, rows levels_vgf (vgf at least 0.2 V) and levels_headroom: vgf 0.23 V at
+       ss_cold, 0.68 V at tt (whole sign-off run).
    * - Unbalanced kickback at the comparator inputs runs the search to a code end.
      - breaks code, undershoot
      - Matched transmission gates with dummies onto two matched 1 pF MIM caps; narrow input
        pair.
-     - comparator bench, row comparator_offset: sigma 1.13 mV over 30 samples (whole
+     - comparator bench, row comparator_offset: sigma 1.36 mV over 30 samples (whole
        sign-off run).
    * - The hold opened on the comparator's edge and the read came one cycle early; the
        comparator kept firing into out after the search.
@@ -94,8 +95,8 @@ Second review
      - The array's near ends sit on pa and R1 is in series with Cd alone; the fixed units are
        recentred. The wells of Mf and the array sit on the quiet vwell rather than the near
        end, since a well on pa couples pa into x past R1 (2.5% of the peak a unit).
-     - pulse bench, gain and undershoot at codes 16 and 0; channel bench, found code 14 to 16
-       at the four corners and 3 to 19 over ten mismatch samples (whole sign-off run).
+     - pulse bench, gain and undershoot at codes 16 and 0; channel bench, found code 16 at
+       the four corners and 6 to 21 over ten mismatch samples (whole sign-off run).
    * - A 1 MHz clock has no rising and falling edges 5 us apart.
      - breaks the 5 us compare
      - inject rises on the falling edge at 2.0 us, sample opens at 7.0 us, the comparator
