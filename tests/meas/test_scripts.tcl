@@ -207,3 +207,43 @@ foreach {label file replacement} {
         script_case::expect_failure [script_case::run linearity_figures.tcl $folder]
     }} $label $file $replacement]
 }
+
+# CHANNEL FIGURES
+
+proc script_case::channel_folder {name} {
+    variable start
+    variable untrimmed_tau_z
+    set folder [scratch_folder $name]
+    write_text [file join $folder channel.info] "t_inject = $start\ncharge_fc = 10\n"
+    write_pulse [file join $folder channel_out.txt] [list t "shaper::response \$t -0.2 $untrimmed_tau_z"]
+    return $folder
+}
+
+set script_case::channel_names {undershoot_pct pulse_gain_mv_fc pulse_peaking_ns}
+
+case "channel figures" {
+    set folder [script_case::channel_folder channel]
+    set figures [script_case::figures [script_case::run channel_figures.tcl $folder signoff] \
+        $script_case::channel_names]
+    lassign [shaper::grid $script_case::start 5e-6 [expr {20e-6 - $script_case::start}]] first last
+    lassign [shaper::extreme -0.2 $script_case::untrimmed_tau_z 1e-9 3e-6] peak_time peak
+    lassign [shaper::extreme -0.2 $script_case::untrimmed_tau_z $first $last] tail_time tail
+    expect_close undershoot_pct [dict get $figures undershoot_pct] [expr {-100.0 * $tail / $peak}] 1e-3
+    expect_true "the under-cancelled tail reads as an undershoot" {[dict get $figures undershoot_pct] > 1.0}
+    expect_close pulse_gain_mv_fc [dict get $figures pulse_gain_mv_fc] [expr {-1000.0 * $peak / 10}] 0.01
+}
+
+foreach {label file replacement} {
+    "missing record" channel_out.txt {}
+    "garbled row" channel_out.txt garbled_row.txt
+    "missing channel.info" channel.info {}
+} {
+    case "channel figures fail: $label" [list apply {{label file replacement} {
+        set folder [script_case::channel_folder [string map {" " _ . _} "channel $label"]]
+        file delete [file join $folder $file]
+        if {$replacement ne ""} {
+            file copy [case_file $replacement] [file join $folder $file]
+        }
+        script_case::expect_failure [script_case::run channel_figures.tcl $folder]
+    }} $label $file $replacement]
+}
