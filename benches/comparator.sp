@@ -27,8 +27,7 @@ vsample sample 0 pulse({vdd} 0 {first} 3n 3n {1u - 3n} 2u)
 * SHAPER OUTPUT
 * The source stands for the shaper's output stage, about 5 kOhm with 2 pF of
 * compensation and wiring. Its rest level is vdd*2/3, about 1.2 V at tt, so that
-* it tracks the supply of each corner. The ramp crosses the held baseline at 0.2 mV
-* a decision.
+* it tracks the supply of each corner. The ramp moves 0.2 mV between decisions.
 vshaper shaper 0 pwl(0 {vcm} {first - 0.2u} {vcm} {first} {vcm - span/2}
 + {first + 2u*(decisions - 1)} {vcm + span/2} {first + 2u*decisions} {vcm + span/2})
 rshaper shaper in 5k

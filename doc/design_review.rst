@@ -58,7 +58,7 @@ First review
      - breaks code, undershoot
      - Matched transmission gates with dummies onto two matched 1 pF MIM caps; narrow input
        pair.
-     - comparator bench, row comparator_offset: sigma 1.36 mV over 30 samples (whole
+     - comparator bench, row comparator_offset: sigma 0.86 mV over 30 samples (whole
        sign-off run).
    * - The hold opened on the comparator's edge and the read came one cycle early; the
        comparator kept firing into out after the search.
@@ -95,8 +95,8 @@ Second review
      - The array's near ends sit on pa and R1 is in series with Cd alone; the fixed units are
        recentred. The wells of Mf and the array sit on the quiet vwell rather than the near
        end, since a well on pa couples pa into x past R1 (2.5% of the peak a unit).
-     - pulse bench, gain and undershoot at codes 16 and 0; channel bench, found code 16 at
-       the four corners and 6 to 21 over ten mismatch samples (whole sign-off run).
+     - pulse bench, gain and undershoot at codes 16 and 0; channel bench, found code 13 to 16
+       at the four corners and 7 to 18 over ten mismatch samples (whole sign-off run).
    * - A 1 MHz clock has no rising and falling edges 5 us apart.
      - breaks the 5 us compare
      - inject rises on the falling edge at 2.0 us, sample opens at 7.0 us, the comparator

@@ -68,16 +68,18 @@ xclamp_b drain_b timeout_late clamp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad
 xclamp_off clamp clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carries all three clamps, opens with the reset
 xsettle_s tail set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls the tail down once a side has fallen
 xsettle_b tail clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xsettle_s
-xinput_s drain_s vs tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 um2 for 0.87 mV sigma, 1.5 um wide for little overlap
-xinput_b drain_b vb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xinput_s
+xinput_s drain_s vs stack_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um wide for little overlap, two of 30 um2 in series for 0.63 mV
+xinput_s_low stack_s vs tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the card ends at 20 um, so the length is split
+xinput_b drain_b vb stack_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xinput_s
+xinput_b_low stack_b vb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xinput_s_low
 xlatch_ns out_s out_b drain_s vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 18 um2, adds 0.17 mV after the pair's gain
 xlatch_nb out_b out_s drain_b vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xlatch_ns
-xlatch_ps out_s out_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 um2, acts late, so it adds 0.07 mV
+xlatch_ps out_s out_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 um2, acts late, so it adds 0.09 mV
 xlatch_pb out_b out_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xlatch_ps
 * The reset PMOS drop their channel charge on the drains as they open, and unloaded
-* drains would turn their mismatch into 0.6 mV of offset.
-xload_s drain_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
-xload_b drain_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xload_s
+* drains would make their mismatch a large part of the offset.
+xload_s drain_s vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, more would slow the stacked pair
+xload_b drain_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xload_s
 xreset_ds drain_s clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half a cycle to precharge
 xreset_db drain_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xreset_ds
 xreset_os out_s clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the drain resets

@@ -39,17 +39,17 @@ Figures from the whole sign-off run of `.ci/run` on this tree (`signoff run sign
 
 | Row | Limit | Result |
 |---|---|---|
-| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | 0.20 % at tt |
-| Residual tail with the found code, every corner | -1.5 to 1.5 % | 0.28 % at ss_cold |
-| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | 1.01 % |
-| Found code, every corner / 10 mismatch samples | 1 to 30 | 16 / 6 to 21 |
+| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | 0.51 % at tt |
+| Residual tail with the found code, every corner | -1.5 to 1.5 % | 0.51 % at tt |
+| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | 0.66 % |
+| Found code, every corner / 10 mismatch samples | 1 to 30 | 13 to 16 / 7 to 18 |
 | Untrimmed tail at code 0 (reported) | none | 1.53 to 2.23 % |
 | Conversion gain, every corner | 17 to 23 mV/fC | 18.6 to 22.1 mV/fC |
 | Peaking time, every corner | 400 to 650 ns | 467 to 543 ns |
 | ENC at tt and ss_hot, estimate from .noise | 450 e rms (stretch 300) | 305 and 338 e rms |
 | INL over 1 to 20 fC, tt / 5 mismatch samples | 1 % | 0.56 % / 0.64 % |
 | Power at tt, comparator clocked | 0.9 mW | 0.78 mW |
-| Comparator offset, sigma of 30 samples | 1.5 mV | 1.36 mV |
+| Comparator offset, sigma of 30 samples | 1.5 mV | 0.86 mV |
 | Preamplifier loop phase margin, every corner | 60 deg | 92.4 deg |
 | Shaper loop phase margin, every corner | 60 deg | 65.2 deg at ff_cold |
 | Bias buffers' phase margin, every corner | 60 deg | 87.9 deg |
