@@ -81,9 +81,9 @@ XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends bias_pbuf
 
 * The preamplifier's sink and load gates, and the level replica's, are filtered: through a
-* mirror of 26, the bias devices' own noise was 1700 e of ENC. Four long NMOS in triode (about 1.2 MOhm) and 10 pF put the corner
-* near 13 kHz, below the shaper's band; reset shorts them so that the gates settle at
-* power-up in the bias block's own time.
+* mirror of 26, the bias devices' own noise was 1700 e of ENC. Four long NMOS in triode
+* (about 1.2 MOhm) and 10 pF put the corner near 13 kHz, below the shaper's band. Reset
+* shorts them so that the gates settle at power-up in the bias block's own time.
 .subckt bias_gate_filter vbn vbp vbnf vbpf rst vdd vss
 XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
