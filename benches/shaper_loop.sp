@@ -10,8 +10,7 @@ shaper_loop: loop gain of the shaper amplifier with its network and the comparat
 * CHANNEL BLOCKS
 * Wired as the channel, except that the amplifier's input xa is apart from the summing node x.
 XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref 0 vdd 0 bias
-XP in pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd 0 preamp
-XZ pa y x vret vgf vgfn vwell trim0 trim1 trim2 trim3 trim4 vdd 0 pole_zero
+XK in in pa y x vgf vgfn vwell vret vbn vcn vbp vtp inject rst trim0 trim1 trim2 trim3 trim4 vdd 0 core
 XR pa y tsel0 tsel1 vdd 0 sh_r1
 XA vref xa out vbn2 vdd 0 sh_amp
 XF out x tsel0 tsel1 gsel0 gsel1 vdd 0 sh_feedback

@@ -2,8 +2,7 @@
 * routes of the floor plan, rounded up.
 .subckt channel in out comp vtp inject rst hold sample clk trim0 trim1 trim2 trim3 trim4 tsel0 tsel1 gsel0 gsel1 vdd vss
 XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref rst vdd vss bias
-XP in pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd vss preamp
-XZ pa y x vret vgf vgfn vwell trim0 trim1 trim2 trim3 trim4 vdd vss pole_zero
+XK in in pa y x vgf vgfn vwell vret vbn vcn vbp vtp inject rst trim0 trim1 trim2 trim3 trim4 vdd vss core
 XS pa y x out vref vbn2 tsel0 tsel1 gsel0 gsel1 vdd vss shaper
 XC out hold sample clk comp vdd vss comparator
 

@@ -1,11 +1,12 @@
 * The input sits at VDD - Vsg of XM1; pa rests about 100 mV above it with 1 nA of leakage.
-.subckt preamp in pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd vss
-XA in pa vbn vcn vbp vdd vss preamp_amp
+* in carries the detector, Cf and Mf, and ina is the amplifier's gate. The level above joins
+* them, and the loop bench breaks the loop between them.
+.subckt preamp in ina pa vgf vgfn vwell vret vbn vcn vbp vtp inject rst vdd vss
+XA ina pa vbn vcn vbp vdd vss preamp_amp
 XF in pa vgf vgfn vwell vret rst vdd vss preamp_feedback
 XI in vtp inject vss preamp_inject
 .ends preamp
 
-* The loop benches break the loop between preamp_feedback and preamp_amp.
 .subckt preamp_amp in pa vbn vcn vbp vdd vss
 XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=120 ps=120 $ lvt for headroom at ss_cold; 220 uA near weak inversion for gm
 XM2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=90 ps=90 $ 260 uA sink; its flicker noise was 270 e at 40/1
