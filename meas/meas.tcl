@@ -203,6 +203,21 @@ proc meas::window_mean {time value indices} {
     return [expr {$area / ([lindex $time $last] - [lindex $time $first])}]
 }
 
+# Index and size of the largest excursion towards side (+1 or -1); the size is 0 where
+# no sample lies on that side, or where indices is empty.
+proc meas::signed_extreme {value baseline side indices} {
+    set best [lindex $indices 0]
+    set best_size 0.0
+    foreach index $indices {
+        set size [expr {$side * ([lindex $value $index] - $baseline)}]
+        if {$size > $best_size} {
+            set best $index
+            set best_size $size
+        }
+    }
+    return [list $best $best_size]
+}
+
 proc meas::largest_deviation {value baseline indices} {
     set best [lindex $indices 0]
     set best_size -1.0
@@ -305,9 +320,28 @@ proc meas::pulse {time value t_inject args} {
         tail_start [expr {$t_inject + $tail_delay}] \
         tail_end [lindex $time end]] $tail_options]
 
+    # The undershoot is the largest excursion opposite to the peak anywhere after it, which
+    # comes before the tail window when the zero is far off. A tail on the peak's own side
+    # is read from the tail window only, where the pulse itself has decayed.
     set baseline [dict get $result baseline]
-    set indices [window $time [dict get $options tail_start] [dict get $options tail_end] tail]
-    set index [largest_deviation $value $baseline $indices]
+    set side [expr {[dict get $result amplitude] < 0.0 ? -1.0 : 1.0}]
+    set tail_end [dict get $options tail_end]
+    set indices [window $time [dict get $options tail_start] $tail_end tail]
+    set after {}
+    set index 0
+    foreach t $time {
+        if {$t > [dict get $result peak_time] && $t <= $tail_end} {
+            lappend after $index
+        }
+        incr index
+    }
+    set opposite [signed_extreme $value $baseline [expr {-$side}] $after]
+    set same [signed_extreme $value $baseline $side $indices]
+    if {[lindex $opposite 1] > 0.0 && [lindex $opposite 1] >= [lindex $same 1]} {
+        set index [lindex $opposite 0]
+    } else {
+        set index [lindex $same 0]
+    }
     set deviation [expr {[lindex $value $index] - $baseline}]
 
     dict set result tail_deviation $deviation

@@ -62,9 +62,10 @@ proc shaper::cancelled {t peak} {
     return [expr {$peak * $t / $tau_s * exp(1.0 - $t / $tau_s)}]
 }
 
-# Signed extreme of y on [from, to], from the ends and the roots of y'.
+# Signed extreme of y on [from, to], from the ends and the roots of y'. With side
+# +1 or -1, the largest excursion towards that side (value 0 where there is none).
 # Returns {time value}.
-proc shaper::extreme {amplitude tau_z from to} {
+proc shaper::extreme {amplitude tau_z from to {side 0}} {
     set candidates [list $from $to]
     set count 2000
     set width [expr {($to - $from) / $count}]
@@ -93,11 +94,28 @@ proc shaper::extreme {amplitude tau_z from to} {
     set best {}
     foreach t $candidates {
         set y [response $t $amplitude $tau_z]
-        if {$best eq "" || abs($y) > abs([lindex $best 1])} {
-            set best [list $t $y]
+        set size [expr {$side == 0 ? abs($y) : $side * $y}]
+        if {$best eq "" || $size > [lindex $best 2]} {
+            set best [list $t $y $size]
         }
     }
-    return $best
+    if {[lindex $best 2] <= 0.0} {
+        return [list [lindex $best 0] 0.0]
+    }
+    return [lrange $best 0 1]
+}
+
+# The tail as the measurement defines it: the largest excursion opposite to the peak
+# anywhere from the peak to the record's end, or a larger one on the peak's side
+# within the tail window [from, to]. Returns {time value}.
+proc shaper::tail {amplitude tau_z peak_time from to end} {
+    set side [expr {$amplitude < 0.0 ? -1.0 : 1.0}]
+    set opposite [extreme $amplitude $tau_z $peak_time $end [expr {-$side}]]
+    set same [extreme $amplitude $tau_z $from $to $side]
+    if {abs([lindex $opposite 1]) > 0.0 && abs([lindex $opposite 1]) >= abs([lindex $same 1])} {
+        return $opposite
+    }
+    return $same
 }
 
 # RECORDS

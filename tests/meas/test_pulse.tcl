@@ -42,7 +42,8 @@ proc pulse_case::tail_window {} {
 proc pulse_case::expect_shaped {result amplitude tau_z from to} {
     variable baseline
     lassign [shaper::extreme $amplitude $tau_z 1e-9 3e-6] peak_time peak
-    lassign [shaper::extreme $amplitude $tau_z {*}[grid $from $to]] tail_time tail
+    lassign [grid $peak_time $to] after end
+    lassign [shaper::tail $amplitude $tau_z $after {*}[grid $from $to] $end] tail_time tail
     expect_close baseline [dict get $result baseline] $baseline 1e-9
     expect_close amplitude [dict get $result amplitude] $peak 1e-6
     expect_close peaking_time [dict get $result peaking_time] $peak_time 0.2e-9
@@ -58,7 +59,7 @@ case "bare CR-RC, negative pulse" {
     lassign [pulse_case::expect_shaped $result -0.5 Inf {*}[pulse_case::tail_window]] peak tail tail_time
     expect_true "negative peak" {[dict get $result amplitude] < -0.17}
     expect_true "undershoot is positive" {[dict get $result undershoot_pct] > 9.0}
-    expect_close "tail taken at the window start" $tail_time [lindex [pulse_case::tail_window] 0] 1e-12
+    expect_true "undershoot taken before the tail window" {$tail_time < [lindex [pulse_case::tail_window] 0] - 0.5e-6}
 }
 
 case "bare CR-RC, positive pulse" {
@@ -144,6 +145,46 @@ foreach {early late expected} {
         expect_close tail_deviation [dict get $result tail_deviation] $deviation 1e-8
         expect_close undershoot_pct [dict get $result undershoot_pct] [expr {-100.0 * $deviation / -0.2}] 1e-4
     }} $early $late $expected]
+}
+
+# The zero set at twice the pole: the undershoot peaks some 4.6 us after the injection
+case "undershoot before the tail window" {
+    set tau_z [expr {2.0 * $shaper::tau_i}]
+    set result [pulse_case::measure [pulse_case::shaped -0.5 $tau_z]]
+    lassign [pulse_case::expect_shaped $result -0.5 $tau_z {*}[pulse_case::tail_window]] peak tail tail_time
+    set window_start [lindex [pulse_case::tail_window] 0]
+    expect_true "undershoot taken before 5 us" {$tail_time < $window_start}
+    expect_true "larger than the tail at 5 us" {$tail > [shaper::response $window_start -0.5 $tau_z] + 1e-5}
+}
+
+# A cancelled pulse of -0.2 V with bumps centred on the samples at the given times
+proc pulse_case::bumps {args} {
+    variable start
+    set terms {[shaper::cancelled $t -0.2]}
+    foreach {center height} $args {
+        append terms " + \[pulse_case::bump \$t [expr {$center - $start}] $height 0.2e-6\]"
+    }
+    return [list t "expr {$terms}"]
+}
+
+# Bumps at 6.5 us (before the tail window, which opens at 7 us) and at 12 us, in both orders of size. An
+# opposite bump counts anywhere after the peak; one on the peak's side counts only in
+# the tail window.
+foreach {early late expected_at expected} {
+    0.004 -0.002 6.5e-6 0.004
+    0.002 -0.004 12e-6 -0.004
+    0.003 0.002 6.5e-6 0.003
+    0.002 0.003 12e-6 0.003
+    -0.004 0.002 12e-6 0.002
+} {
+    case "bumps of $early V at 6.5 us and $late V at 12 us" [list apply {{early late expected_at expected} {
+        set result [pulse_case::measure [pulse_case::bumps 6.5e-6 $early 12e-6 $late]]
+        set at [expr {$expected_at - $pulse_case::start}]
+        set deviation [expr {$expected + [shaper::cancelled $at -0.2]}]
+        expect_close tail_time [dict get $result tail_time] $expected_at 20e-9
+        expect_close tail_deviation [dict get $result tail_deviation] $deviation 2e-5
+        expect_close undershoot_pct [dict get $result undershoot_pct] [expr {-100.0 * $deviation / -0.2}] 1e-2
+    }} $early $late $expected_at $expected]
 }
 
 case "smaller opposite bump before the peak" {

@@ -124,7 +124,8 @@ proc script_case::expect_pulse_figures {figures} {
     lassign [shaper::grid $start 5e-6 [expr {20e-6 - $start}]] first last
     set trimmed_tail [shaper::cancelled $first -0.2]
     lassign [shaper::extreme -0.55 $untrimmed_tau_z 1e-9 3e-6] peak_time peak
-    lassign [shaper::extreme -0.55 $untrimmed_tau_z $first $last] tail_time tail
+    lassign [shaper::grid $start $peak_time $last] after
+    lassign [shaper::tail -0.55 $untrimmed_tau_z $after $first $last $last] tail_time tail
     expect_close gain_mv_fc [dict get $figures gain_mv_fc] 20.0 0.01
     expect_close peaking_ns [dict get $figures peaking_ns] 500.0 0.2
     expect_close undershoot_code16_pct [dict get $figures undershoot_code16_pct] \
@@ -227,7 +228,8 @@ case "channel figures" {
         $script_case::channel_names]
     lassign [shaper::grid $script_case::start 5e-6 [expr {20e-6 - $script_case::start}]] first last
     lassign [shaper::extreme -0.2 $script_case::untrimmed_tau_z 1e-9 3e-6] peak_time peak
-    lassign [shaper::extreme -0.2 $script_case::untrimmed_tau_z $first $last] tail_time tail
+    lassign [shaper::grid $script_case::start $peak_time $last] after
+    lassign [shaper::tail -0.2 $script_case::untrimmed_tau_z $after $first $last $last] tail_time tail
     expect_close undershoot_pct [dict get $figures undershoot_pct] [expr {-100.0 * $tail / $peak}] 1e-3
     expect_true "the under-cancelled tail reads as an undershoot" {[dict get $figures undershoot_pct] > 1.0}
     expect_close pulse_gain_mv_fc [dict get $figures pulse_gain_mv_fc] [expr {-1000.0 * $peak / 10}] 0.01
