@@ -489,4 +489,172 @@ proc meas::trip_point {inputs decisions} {
     return [expr {0.5 * ([lindex $inputs $below] + [lindex $inputs $above])}]
 }
 
+# TRIM SEARCH
+
+namespace eval meas {
+    variable decision_lead 20e-9  ;# s, reading ahead of the clock edge inside the strobe
+}
+
+# Times at which value crosses threshold in the given direction (fall or rise),
+# interpolated between samples
+proc meas::crossings {time value threshold direction} {
+    set sign [expr {$direction eq "fall" ? -1.0 : 1.0}]
+    set times {}
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+            v0 [lrange $value 0 end-1] v1 [lrange $value 1 end] {
+        if {$sign * ($v0 - $threshold) < 0.0 && $sign * ($v1 - $threshold) >= 0.0} {
+            lappend times [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $times
+}
+
+proc meas::value_at {time value t} {
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "meas: $t s lies outside the record"
+    }
+    set index [lsearch -real -sorted -bisect $time $t]
+    if {$index >= [llength $time] - 1} {
+        return [lindex $value end]
+    }
+    set t0 [lindex $time $index]
+    set t1 [lindex $time $index+1]
+    set v0 [lindex $value $index]
+    set v1 [lindex $value $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# One dict per trial of the search: its code, the shaper's own change between the
+# instants at which hold and sample open, what the comparator holds just before
+# the clock edge in the middle of the strobe, and its decision at the read.
+# signals holds the records hold, sample, strobe, comp, out, vs, vb and trim0
+# to trim4 on the time points given.
+proc meas::trials {time signals} {
+    variable decision_lead
+    foreach name {hold sample strobe comp out vs vb trim0 trim1 trim2 trim3 trim4} {
+        if {![dict exists $signals $name]} {
+            error "meas: the trim record has no $name"
+        }
+        check_record $time [dict get $signals $name]
+    }
+    set level 0.0
+    foreach v [dict get $signals hold] {
+        set level [expr {max($level, $v)}]
+    }
+    if {$level <= 0.0} {
+        error "meas: hold never rises, so the record holds no logic levels"
+    }
+    set threshold [expr {0.5 * $level}]
+
+    set hold_falls [crossings $time [dict get $signals hold] $threshold fall]
+    set sample_falls [crossings $time [dict get $signals sample] $threshold fall]
+    set strobe_rises [crossings $time [dict get $signals strobe] $threshold rise]
+    set strobe_falls [crossings $time [dict get $signals strobe] $threshold fall]
+    if {![llength $strobe_rises]} {
+        error "meas: the strobe never rises, so no decision was made"
+    }
+
+    set trials {}
+    set previous [lindex $time 0]
+    foreach rise $strobe_rises {
+        set fall [lindex $strobe_falls [expr {[lsearch -real -sorted -bisect $strobe_falls $rise] + 1}]]
+        if {$fall eq ""} {
+            error "meas: the strobe that rises at $rise s never falls"
+        }
+        # sample opens on the same clock edge as the strobe rises, so either may come first
+        set decide [expr {0.5 * ($rise + $fall) - $decision_lead}]
+        set read [expr {$fall - $decision_lead}]
+        set hold_fall {}
+        foreach t $hold_falls {
+            if {$t > $previous && $t < $decide} {
+                set hold_fall $t
+            }
+        }
+        set sample_fall {}
+        foreach t $sample_falls {
+            if {$hold_fall ne "" && $t > $hold_fall && $t < $decide} {
+                set sample_fall $t
+            }
+        }
+        if {$hold_fall eq "" || $sample_fall eq ""} {
+            error "meas: the strobe at $rise s comes without hold and then sample opening before it"
+        }
+
+        set code 0
+        foreach bit {0 1 2 3 4} {
+            if {[value_at $time [dict get $signals trim$bit] $decide] > $threshold} {
+                incr code [expr {1 << $bit}]
+            }
+        }
+        set shaper [expr {[value_at $time [dict get $signals out] $sample_fall]
+                          - [value_at $time [dict get $signals out] $hold_fall]}]
+        set held [expr {[value_at $time [dict get $signals vs] $decide]
+                        - [value_at $time [dict get $signals vb] $decide]}]
+        set decision [expr {[value_at $time [dict get $signals comp] $read] > $threshold ? 1 : 0}]
+        lappend trials [dict create time $decide code $code shaper $shaper held $held decision $decision]
+        set previous $fall
+    }
+    return $trials
+}
+
+proc meas::final_code {time signals} {
+    set level 0.0
+    foreach v [dict get $signals hold] {
+        set level [expr {max($level, $v)}]
+    }
+    set code 0
+    foreach bit {0 1 2 3 4} {
+        if {![dict exists $signals trim$bit]} {
+            error "meas: the trim record has no trim$bit"
+        }
+        if {[lindex [dict get $signals trim$bit] end] > 0.5 * $level} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# Figures of a search from its trials. A decision is wrong where the comparator's
+# bit differs from the sign of the shaper's own change (1 for a rise) and the change
+# is larger than tie (V). Balance is interpolated between the two nearest codes
+# whose changes have opposite signs.
+proc meas::search_figures {trials found tie} {
+    if {![llength $trials]} {
+        error "meas: no trials"
+    }
+    set found [number $found "the found code"]
+    set tie [number $tie "the tie"]
+    set wrong 0
+    set held_error 0.0
+    set best {}
+    foreach trial $trials {
+        set shaper [dict get $trial shaper]
+        set bit [expr {$shaper > 0.0 ? 1 : 0}]
+        if {abs($shaper) > $tie && [dict get $trial decision] != $bit} {
+            incr wrong
+        }
+        set held_error [expr {max($held_error, abs([dict get $trial held] - $shaper))}]
+        foreach other $trials {
+            set low_code [dict get $trial code]
+            set high_code [dict get $other code]
+            set low_change $shaper
+            set high_change [dict get $other shaper]
+            if {$low_change * $high_change >= 0.0 || $low_code == $high_code} {
+                continue
+            }
+            set span [expr {abs($high_code - $low_code)}]
+            if {$best eq "" || $span < [lindex $best 0]} {
+                set balance [expr {$low_code + ($high_code - $low_code) * $low_change / ($low_change - $high_change)}]
+                set best [list $span $balance]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "meas: the shaper's change keeps one sign over every trial, so balance lies outside the codes tried"
+    }
+    set balance [lindex $best 1]
+    return [dict create wrong_decisions $wrong held_error_mv [expr {1000.0 * $held_error}] \
+        balance_code $balance balance_distance [expr {$found - $balance}]]
+}
+
 package provide meas 1.0

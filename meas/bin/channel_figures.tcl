@@ -8,6 +8,9 @@ proc run_folder {} {
     return [pwd]
 }
 
+# A change of the shaper smaller than this (V) is a tie that either decision may take
+set decision_tie 1e-4
+
 proc figures {folder} {
     set info [meas::read_info [file join $folder channel.info] {t_inject charge_fc}]
     set t_inject [meas::number [dict get $info t_inject] "t_inject in channel.info"]
@@ -21,10 +24,37 @@ proc figures {folder} {
     lassign $columns time value
     set pulse [meas::pulse $time $value $t_inject]
 
+    set file [file join $folder channel_trim.txt]
+    set trim [meas::read_wave $file]
+    set signals [dict create]
+    if {[catch {
+        set trim_time [meas::column $trim time]
+        foreach {name vector} {
+            hold v(hold) sample v(sample) strobe v(strobe) comp v(comp) out v(out)
+            vs v(xch.xo.xc.vs) vb v(xch.xo.xc.vb) trim0 v(trim0) trim1 v(trim1)
+            trim2 v(trim2) trim3 v(trim3) trim4 v(trim4)
+        } {
+            dict set signals $name [meas::column $trim $vector]
+        }
+    } message]} {
+        error "$message, in $file"
+    }
+    set trials [meas::trials $trim_time $signals]
+    if {[llength $trials] != 5} {
+        error "meas: $file holds [llength $trials] decisions where the search makes 5"
+    }
+    set found [meas::final_code $trim_time $signals]
+    set search [meas::search_figures $trials $found $::decision_tie]
+
     return [list \
         undershoot_pct [dict get $pulse undershoot_pct] \
         pulse_gain_mv_fc [meas::gain [dict get $pulse amplitude] $charge] \
-        pulse_peaking_ns [expr {1e9 * [dict get $pulse peaking_time]}]]
+        pulse_peaking_ns [expr {1e9 * [dict get $pulse peaking_time]}] \
+        found_code $found \
+        wrong_decisions [dict get $search wrong_decisions] \
+        held_error_mv [dict get $search held_error_mv] \
+        balance_code [dict get $search balance_code] \
+        balance_distance [dict get $search balance_distance]]
 }
 
 # Print nothing unless every figure could be measured

@@ -58,6 +58,7 @@ proc scratch_folder {name} {
 
 file mkdir $check::scratch
 source [file join $here shaper.tcl]
+source [file join $here search.tcl]
 foreach file [lsort [glob -directory $here test_*.tcl]] {
     if {[catch {source $file} message]} {
         incr check::failed

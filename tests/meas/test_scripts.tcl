@@ -217,10 +217,13 @@ proc script_case::channel_folder {name} {
     set folder [scratch_folder $name]
     write_text [file join $folder channel.info] "t_inject = $start\ncharge_fc = 10\n"
     write_pulse [file join $folder channel_out.txt] [list t "shaper::response \$t -0.2 $untrimmed_tau_z"]
+    lassign [search::record 17.3 1e-3] time signals
+    search::write [file join $folder channel_trim.txt] $time $signals
     return $folder
 }
 
-set script_case::channel_names {undershoot_pct pulse_gain_mv_fc pulse_peaking_ns}
+set script_case::channel_names [list undershoot_pct pulse_gain_mv_fc pulse_peaking_ns found_code wrong_decisions \
+    held_error_mv balance_code balance_distance]
 
 case "channel figures" {
     set folder [script_case::channel_folder channel]
@@ -233,12 +236,17 @@ case "channel figures" {
     expect_close undershoot_pct [dict get $figures undershoot_pct] [expr {-100.0 * $tail / $peak}] 1e-3
     expect_true "the under-cancelled tail reads as an undershoot" {[dict get $figures undershoot_pct] > 1.0}
     expect_close pulse_gain_mv_fc [dict get $figures pulse_gain_mv_fc] [expr {-1000.0 * $peak / 10}] 0.01
+    expect_true "found code" {[dict get $figures found_code] == 17}
+    expect_true "no wrong decision" {[dict get $figures wrong_decisions] == 0}
+    expect_close balance_distance [dict get $figures balance_distance] -0.3 1e-4
 }
 
 foreach {label file replacement} {
     "missing record" channel_out.txt {}
     "garbled row" channel_out.txt garbled_row.txt
     "missing channel.info" channel.info {}
+    "missing trim record" channel_trim.txt {}
+    "garbled trim record" channel_trim.txt garbled_row.txt
 } {
     case "channel figures fail: $label" [list apply {{label file replacement} {
         set folder [script_case::channel_folder [string map {" " _ . _} "channel $label"]]
