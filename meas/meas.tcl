@@ -614,19 +614,16 @@ proc meas::final_code {time signals} {
     return $code
 }
 
-# Figures of a search from its trials. A decision is wrong where the comparator's
-# bit differs from the sign of the shaper's own change (1 for a rise) and the change
-# is larger than tie (V). Balance is interpolated between the two nearest codes
-# whose changes have opposite signs.
-proc meas::search_figures {trials found tie} {
+# Decision figures of a search from its trials. A decision is wrong where the
+# comparator's bit differs from the sign of the shaper's own change (1 for a rise) and
+# the change is larger than tie (V).
+proc meas::decision_figures {trials tie} {
     if {![llength $trials]} {
         error "meas: no trials"
     }
-    set found [number $found "the found code"]
     set tie [number $tie "the tie"]
     set wrong 0
     set held_error 0.0
-    set best {}
     foreach trial $trials {
         set shaper [dict get $trial shaper]
         set bit [expr {$shaper > 0.0 ? 1 : 0}]
@@ -634,10 +631,21 @@ proc meas::search_figures {trials found tie} {
             incr wrong
         }
         set held_error [expr {max($held_error, abs([dict get $trial held] - $shaper))}]
+    }
+    return [dict create wrong_decisions $wrong held_error_mv [expr {1000.0 * $held_error}]]
+}
+
+# Decision figures and the balance, interpolated between the two nearest codes whose
+# changes have opposite signs
+proc meas::search_figures {trials found tie} {
+    set figures [decision_figures $trials $tie]
+    set found [number $found "the found code"]
+    set best {}
+    foreach trial $trials {
         foreach other $trials {
             set low_code [dict get $trial code]
             set high_code [dict get $other code]
-            set low_change $shaper
+            set low_change [dict get $trial shaper]
             set high_change [dict get $other shaper]
             if {$low_change * $high_change >= 0.0 || $low_code == $high_code} {
                 continue
@@ -653,8 +661,9 @@ proc meas::search_figures {trials found tie} {
         error "meas: the shaper's change keeps one sign over every trial, so balance lies outside the codes tried"
     }
     set balance [lindex $best 1]
-    return [dict create wrong_decisions $wrong held_error_mv [expr {1000.0 * $held_error}] \
-        balance_code $balance balance_distance [expr {$found - $balance}]]
+    dict set figures balance_code $balance
+    dict set figures balance_distance [expr {$found - $balance}]
+    return $figures
 }
 
 package provide meas 1.0

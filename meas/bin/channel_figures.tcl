@@ -44,20 +44,30 @@ proc figures {folder} {
         error "meas: $file holds [llength $trials] decisions where the search makes 5"
     }
     set found [meas::final_code $trim_time $signals]
-    set search [meas::search_figures $trials $found $::decision_tie]
+    set decisions [meas::decision_figures $trials $::decision_tie]
 
-    return [list \
+    set result [list \
         undershoot_pct [dict get $pulse undershoot_pct] \
         pulse_gain_mv_fc [meas::gain [dict get $pulse amplitude] $charge] \
         pulse_peaking_ns [expr {1e9 * [dict get $pulse peaking_time]}] \
         found_code $found \
-        wrong_decisions [dict get $search wrong_decisions] \
-        held_error_mv [dict get $search held_error_mv] \
-        balance_code [dict get $search balance_code] \
-        balance_distance [dict get $search balance_distance]]
+        wrong_decisions [dict get $decisions wrong_decisions] \
+        held_error_mv [dict get $decisions held_error_mv]]
+
+    # BALANCE
+    # A comparator offset of a few steps, as mismatch gives, can keep every trial on one
+    # side of balance. The balance figures are then left out, and a row that needs them
+    # fails as not measured.
+    if {[catch {meas::search_figures $trials $found $::decision_tie} search]} {
+        puts stderr "channel_figures: no balance figures: $search"
+    } else {
+        lappend result balance_code [dict get $search balance_code] \
+            balance_distance [dict get $search balance_distance]
+    }
+    return $result
 }
 
-# Print nothing unless every figure could be measured
+# Print nothing unless every figure but the balance could be measured
 if {[catch {figures [run_folder]} result]} {
     puts stderr "channel_figures: $result"
     exit 1

@@ -32,9 +32,14 @@ proc figures {folder} {
     }
 
     set fit [meas::inl $charges $amplitudes]
+    set index [lsearch -real $charges 20]
+    if {$index < 0} {
+        error "meas: linearity.info holds no charge of 20 fC"
+    }
     return [list \
         inl_pct [dict get $fit inl_pct] \
-        gain_mv_fc [expr {1000.0 * [dict get $fit slope]}]]
+        gain_mv_fc [expr {1000.0 * [dict get $fit slope]}] \
+        gain20_mv_fc [meas::gain [lindex $amplitudes $index] 20]]
 }
 
 # Print nothing unless every figure could be measured

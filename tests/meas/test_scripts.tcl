@@ -136,7 +136,7 @@ proc script_case::expect_pulse_figures {figures} {
 }
 
 set script_case::pulse_names {gain_mv_fc peaking_ns undershoot_code16_pct undershoot_code0_pct}
-set script_case::linearity_names {inl_pct gain_mv_fc}
+set script_case::linearity_names {inl_pct gain_mv_fc gain20_mv_fc}
 
 # PULSE FIGURES
 
@@ -179,6 +179,7 @@ case "linearity figures" {
         $script_case::linearity_names]
     expect_close inl_pct [dict get $figures inl_pct] [expr {100.0 * 19e-5 / 0.40057}] 1e-4
     expect_close gain_mv_fc [dict get $figures gain_mv_fc] 20.0 0.01
+    expect_close gain20_mv_fc [dict get $figures gain20_mv_fc] [expr {1000.0 * 0.40057 / 20}] 0.01
 }
 
 case "linearity figures follow the order of the charge list" {
@@ -189,6 +190,14 @@ case "linearity figures follow the order of the charge list" {
     set figures [script_case::figures [script_case::run linearity_figures.tcl $folder] \
         $script_case::linearity_names]
     expect_close inl_pct [dict get $figures inl_pct] [expr {100.0 * 19e-5 / 0.40057}] 1e-4
+    expect_close gain20_mv_fc [dict get $figures gain20_mv_fc] [expr {1000.0 * 0.40057 / 20}] 0.01
+}
+
+# The gain at 20 fC needs its own record
+case "linearity figures fail without a 20 fC record" {
+    set folder [script_case::linearity_folder linearity_no_20fc \
+        {1 2 4 8 12 16 18} $script_case::residuals]
+    script_case::expect_failure [script_case::run linearity_figures.tcl $folder]
 }
 
 foreach {label file replacement} {
@@ -211,13 +220,13 @@ foreach {label file replacement} {
 
 # CHANNEL FIGURES
 
-proc script_case::channel_folder {name} {
+proc script_case::channel_folder {name args} {
     variable start
     variable untrimmed_tau_z
     set folder [scratch_folder $name]
     write_text [file join $folder channel.info] "t_inject = $start\ncharge_fc = 10\n"
     write_pulse [file join $folder channel_out.txt] [list t "shaper::response \$t -0.2 $untrimmed_tau_z"]
-    lassign [search::record 17.3 1e-3] time signals
+    lassign [search::record 17.3 1e-3 {*}$args] time signals
     search::write [file join $folder channel_trim.txt] $time $signals
     return $folder
 }
@@ -239,6 +248,19 @@ case "channel figures" {
     expect_true "found code" {[dict get $figures found_code] == 17}
     expect_true "no wrong decision" {[dict get $figures wrong_decisions] == 0}
     expect_close balance_distance [dict get $figures balance_distance] -0.3 1e-4
+}
+
+case "channel figures with every trial on one side of balance" {
+    set folder [script_case::channel_folder channel_one_side offset 3e-3]
+    lassign [script_case::run channel_figures.tcl $folder signoff] status output error_text
+    # OpenROAD sends the note on stderr to stdout
+    set note "*no balance figures*"
+    expect_true "the balance is said to be missing" {[string match $note "$output\n$error_text"]}
+    set output [join [lsearch -all -inline -not -glob [split $output \n] "channel_figures: *"] \n]
+    set figures [script_case::figures [list $status $output $error_text] \
+        [lrange $script_case::channel_names 0 end-2]]
+    expect_true "the search ends at 14" {[dict get $figures found_code] == 14}
+    expect_true "two wrong decisions" {[dict get $figures wrong_decisions] == 2}
 }
 
 foreach {label file replacement} {

@@ -40,6 +40,8 @@ case "swapped comparator polarity" {
     expect_true "every decision wrong" {[lmap trial $trials {dict get $trial decision}] eq {0 0 0 0 0}}
     expect_true "the search runs to 0" {$found == 0}
     expect_error "no balance" {meas::search_figures $trials $found 1e-4} "one sign"
+    set figures [meas::decision_figures $trials 1e-4]
+    expect_true "five wrong decisions" {[dict get $figures wrong_decisions] == 5}
 }
 
 # Unequal errors in both orders
@@ -83,4 +85,5 @@ case "search record errors" {
     set one_sided [lmap trial [meas::trials $time $signals] {dict replace $trial shaper 1e-3}]
     expect_error "one sign" {meas::search_figures $one_sided $found 1e-4} "one sign"
     expect_error "no trials" {meas::search_figures {} $found 1e-4} "no trials"
+    expect_error "no trials for decisions" {meas::decision_figures {} 1e-4} "no trials"
 }
