@@ -493,6 +493,7 @@ proc meas::trip_point {inputs decisions} {
 
 namespace eval meas {
     variable decision_lead 20e-9  ;# s, reading ahead of the clock edge inside the strobe
+    variable switch_lead 2e-9     ;# s, reading ahead of a sample switch's edge
 }
 
 # Times at which value crosses threshold in the given direction (fall or rise),
@@ -531,6 +532,7 @@ proc meas::value_at {time value t} {
 # to trim4 on the time points given.
 proc meas::trials {time signals} {
     variable decision_lead
+    variable switch_lead
     foreach name {hold sample strobe comp out vs vb trim0 trim1 trim2 trim3 trim4} {
         if {![dict exists $signals $name]} {
             error "meas: the trim record has no $name"
@@ -586,8 +588,10 @@ proc meas::trials {time signals} {
                 incr code [expr {1 << $bit}]
             }
         }
-        set shaper [expr {[value_at $time [dict get $signals out] $sample_fall]
-                          - [value_at $time [dict get $signals out] $hold_fall]}]
+        # Each switch's own edge kicks out by a few mV for some 10 ns, which a reading at
+        # the crossing would take for signal, so out is read just ahead of it.
+        set shaper [expr {[value_at $time [dict get $signals out] [expr {$sample_fall - $switch_lead}]]
+                          - [value_at $time [dict get $signals out] [expr {$hold_fall - $switch_lead}]]}]
         set held [expr {[value_at $time [dict get $signals vs] $decide]
                         - [value_at $time [dict get $signals vb] $decide]}]
         set decision [expr {[value_at $time [dict get $signals comp] $read] > $threshold ? 1 : 0}]

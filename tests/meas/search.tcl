@@ -14,13 +14,14 @@ namespace eval search {
 # The shaper's change between hold and sample, a ramp from 1.1 to 6.9 us, is
 # slope (V a code) times (balance - code). The comparator holds that change plus
 # the trial's entry of held_errors (V) and decides 1 above offset; polarity -1
-# swaps it. Returns {time signals found codes}.
+# swaps it. kick_hold and kick_sample (V) add a 10 ns kick to out at each switch's
+# edge. Returns {time signals found codes}.
 proc search::record {balance slope args} {
     variable level
     variable baseline
     variable step
     variable first_trial
-    set options [dict merge {offset 0.0 polarity 1 held_errors {0 0 0 0 0}} $args]
+    set options [dict merge {offset 0.0 polarity 1 held_errors {0 0 0 0 0} kick_hold 0.0 kick_sample 0.0} $args]
 
     set code 16
     set test_bit 16
@@ -41,12 +42,29 @@ proc search::record {balance slope args} {
     }
     set found $code
 
-    set time {}
-    set signals [dict create]
+    # TIME POINTS
+    # A uniform grid, with points 1 ns apart around every switch edge, as the simulator
+    # places them. Points are counted in ps, so that no two of them nearly coincide.
+    set points {}
     set end [expr {$first_trial + 5 * 20e-6 + 4e-6}]
     set count [expr {int(round($end / $step))}]
     for {set index 0} {$index <= $count} {incr index} {
-        set t [expr {$index * $step}]
+        lappend points [expr {round($index * $step * 1e12)}]
+    }
+    for {set trial 0} {$trial < 5} {incr trial} {
+        foreach edge {1e-6 7e-6} {
+            for {set k -20} {$k <= 20} {incr k} {
+                lappend points [expr {round(($first_trial + 20e-6 * $trial + $edge + $k * 1e-9) * 1e12)}]
+            }
+        }
+    }
+    set kick_hold [dict get $options kick_hold]
+    set kick_sample [dict get $options kick_sample]
+
+    set time {}
+    set signals [dict create]
+    foreach point [lsort -integer -unique $points] {
+        set t [expr {$point * 1e-12}]
         lappend time $t
         set trial [expr {int(floor(($t - $first_trial) / 20e-6))}]
         set local [expr {$t - $first_trial - 20e-6 * $trial}]
@@ -70,6 +88,12 @@ proc search::record {balance slope args} {
             set shown_code [expr {$local < 8e-6 ? $trial_code : $next_code}]
             set ramp [expr {min(max(($local - 1.1e-6) / 5.8e-6, 0.0), 1.0)}]
             set out [expr {$baseline + $change * $ramp}]
+            if {$local >= 1e-6 && $local < 1.01e-6} {
+                set out [expr {$out + $kick_hold}]
+            }
+            if {$local >= 7e-6 && $local < 7.01e-6} {
+                set out [expr {$out + $kick_sample}]
+            }
             set vb [expr {$local < 1e-6 ? $out : $baseline}]
             set vs [expr {$local < 7e-6 ? $out : $baseline + $change + $held_error}]
             set switch_open [expr {$local >= 1e-6 && ($local < 8e-6 || $last)}]

@@ -28,6 +28,16 @@ case "a comparator offset that moves the search off balance" {
     expect_close balance_distance [dict get $figures balance_distance] -1.3 1e-6
 }
 
+case "the switches' own kicks on out are not read" {
+    lassign [search::record 17.3 1e-3 kick_hold 5e-3 kick_sample -3e-3] time signals found
+    set trials [meas::trials $time $signals]
+    expect_close "first change" [dict get [lindex $trials 0] shaper] 1.3e-3 1e-9
+    expect_close "last change" [dict get [lindex $trials 4] shaper] 0.3e-3 1e-9
+    set figures [meas::search_figures $trials $found 1e-4]
+    expect_true "no wrong decision" {[dict get $figures wrong_decisions] == 0}
+    expect_close held_error_mv [dict get $figures held_error_mv] 0.0 1e-6
+}
+
 case "a change below the tie is no wrong decision" {
     lassign [search::record 17.05 1e-3 offset 0.08e-3] time signals found
     set figures [meas::search_figures [meas::trials $time $signals] $found 1e-4]
