@@ -640,7 +640,9 @@ proc meas::decision_figures {trials tie} {
 }
 
 # Decision figures and the balance, interpolated between the two nearest codes whose
-# changes have opposite signs
+# changes have opposite signs. Where every change has one sign, as when the first trial
+# lies within a tie of balance or an offset holds the search on one side, the balance is
+# extrapolated from the two trials nearest to it.
 proc meas::search_figures {trials found tie} {
     set figures [decision_figures $trials $tie]
     set found [number $found "the found code"]
@@ -662,7 +664,25 @@ proc meas::search_figures {trials found tie} {
         }
     }
     if {$best eq ""} {
-        error "meas: the shaper's change keeps one sign over every trial, so balance lies outside the codes tried"
+        set nearest [lsort -command {apply {{a b} {
+            expr {abs([dict get $a shaper]) < abs([dict get $b shaper]) ? -1 : 1}
+        }}} $trials]
+        set first [lindex $nearest 0]
+        set second {}
+        foreach trial [lrange $nearest 1 end] {
+            if {[dict get $trial code] != [dict get $first code]
+                    && [dict get $trial shaper] != [dict get $first shaper]} {
+                set second $trial
+                break
+            }
+        }
+        if {$second eq ""} {
+            error "meas: the shaper's change keeps one sign and one value over every trial, so balance cannot be placed"
+        }
+        set code0 [dict get $first code]
+        set change0 [dict get $first shaper]
+        set slope [expr {([dict get $second shaper] - $change0) / ([dict get $second code] - $code0)}]
+        set best [list 0 [expr {$code0 - $change0 / $slope}]]
     }
     set balance [lindex $best 1]
     dict set figures balance_code $balance

@@ -252,15 +252,11 @@ case "channel figures" {
 
 case "channel figures with every trial on one side of balance" {
     set folder [script_case::channel_folder channel_one_side offset 3e-3]
-    lassign [script_case::run channel_figures.tcl $folder signoff] status output error_text
-    # OpenROAD sends the note on stderr to stdout
-    set note "*no balance figures*"
-    expect_true "the balance is said to be missing" {[string match $note "$output\n$error_text"]}
-    set output [join [lsearch -all -inline -not -glob [split $output \n] "channel_figures: *"] \n]
-    set figures [script_case::figures [list $status $output $error_text] \
-        [lrange $script_case::channel_names 0 end-2]]
+    set figures [script_case::figures [script_case::run channel_figures.tcl $folder signoff] \
+        $script_case::channel_names]
     expect_true "the search ends at 14" {[dict get $figures found_code] == 14}
     expect_true "two wrong decisions" {[dict get $figures wrong_decisions] == 2}
+    expect_close balance_distance [dict get $figures balance_distance] -3.3 1e-4
 }
 
 foreach {label file replacement} {

@@ -49,9 +49,10 @@ case "swapped comparator polarity" {
     set trials [meas::trials $time $signals]
     expect_true "every decision wrong" {[lmap trial $trials {dict get $trial decision}] eq {0 0 0 0 0}}
     expect_true "the search runs to 0" {$found == 0}
-    expect_error "no balance" {meas::search_figures $trials $found 1e-4} "one sign"
-    set figures [meas::decision_figures $trials 1e-4]
+    set figures [meas::search_figures $trials $found 1e-4]
     expect_true "five wrong decisions" {[dict get $figures wrong_decisions] == 5}
+    expect_close "balance extrapolated from one side" [dict get $figures balance_code] 17.3 1e-6
+    expect_close "far from balance" [dict get $figures balance_distance] -17.3 1e-6
 }
 
 # Unequal errors in both orders
@@ -64,6 +65,21 @@ foreach {label errors} {
         set figures [meas::search_figures [meas::trials $time $signals] $found 1e-4]
         expect_close held_error_mv [dict get $figures held_error_mv] 0.4 1e-6
     }} $errors]
+}
+
+# Balance on one side, the nearest trials first and last
+foreach {label changes} {
+    "nearest first" {16 -0.06e-3 24 -4.06e-3 20 -2.06e-3 18 -1.06e-3 17 -0.56e-3}
+    "nearest last" {24 -4.06e-3 20 -2.06e-3 18 -1.06e-3 17 -0.56e-3 16 -0.06e-3}
+} {
+    case "balance extrapolated, $label" [list apply {{changes} {
+        set trials {}
+        foreach {code change} $changes {
+            lappend trials [dict create code $code shaper $change held $change decision 0]
+        }
+        set figures [meas::search_figures $trials 16 1e-4]
+        expect_close balance_code [dict get $figures balance_code] 15.88 1e-6
+    }} $changes]
 }
 
 case "balance from the nearest codes of opposite sign" {
@@ -92,8 +108,8 @@ case "search record errors" {
     expect_error "short record" {meas::trials [lrange $time 0 end-1] $signals} "time points against"
     expect_error "garbled sample" {meas::trials $time [dict replace $signals out [lreplace [dict get $signals out] 9 9 x]]} \
         "not a number"
-    set one_sided [lmap trial [meas::trials $time $signals] {dict replace $trial shaper 1e-3}]
-    expect_error "one sign" {meas::search_figures $one_sided $found 1e-4} "one sign"
+    set flat [lmap trial [meas::trials $time $signals] {dict replace $trial shaper 1e-3}]
+    expect_error "one sign and one value" {meas::search_figures $flat $found 1e-4} "one value"
     expect_error "no trials" {meas::search_figures {} $found 1e-4} "no trials"
     expect_error "no trials for decisions" {meas::decision_figures {} 1e-4} "no trials"
 }
