@@ -18,11 +18,13 @@ vclock clock_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclock clock_src clk 200
 
 * SWITCH CONTROLS
-* The logic moves hold and sample 2 ns after each falling clock edge. Hold opens
-* once, and sample opens for one cycle in two, so every decision is taken on a
-* freshly held signal.
+* The logic moves hold, sample and strobe 2 ns after each falling clock edge. Hold
+* opens once, and sample opens for one cycle in two, so every decision is taken on
+* a freshly held signal. The strobe lets the clock through on those cycles alone.
 vhold hold 0 pulse({vdd} 0 {2u + skew} 3n 3n 1 2)
 vsample sample 0 pulse({vdd} 0 {first} 3n 3n {1u - 3n} 2u)
+vstrobe strobe_src 0 pulse(0 {vdd} {first} 3n 3n {1u - 3n} 2u)
+rstrobe strobe_src strobe 200
 
 * SHAPER OUTPUT
 * The source stands for the shaper's output stage, about 5 kOhm with 2 pF of
@@ -33,7 +35,7 @@ vshaper shaper 0 pwl(0 {vcm} {first - 0.2u} {vcm} {first} {vcm - span/2}
 rshaper shaper in 5k
 cshaper in 0 2p
 
-xdut in hold sample clk comp vdd 0 comparator
+xdut in hold sample strobe clk comp vdd 0 comparator
 cload comp 0 5f $ logic input and its wire
 
 .control

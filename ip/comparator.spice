@@ -1,4 +1,4 @@
-.subckt comparator in hold sample clk comp vdd vss
+.subckt comparator in hold sample strobe clk comp vdd vss
 
 * CONTROL BUFFERS
 xhold_inv_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two switch gates
@@ -11,11 +11,18 @@ xsample_inv_p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xsample_buf_n sample_buf sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the hold chain
 xsample_buf_p sample_buf sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the hold chain
 
+* CLOCK GATE
+* The strobe gates the raw clock ahead of the delay, so that the latch evaluates on the one
+* rising edge inside it. Gated after the delay, the late reset edge would let a 25 ns
+* evaluation through just as the strobe rises and sample opens.
+xclk_gate_na clk_b clk clk_gate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice minimum, clock nearest the output
+xclk_gate_nb clk_gate strobe vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice minimum
+xclk_gate_pa clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in parallel, as the former inverter's PMOS
+xclk_gate_pb clk_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in parallel, as the former inverter's PMOS
+
 * CLOCK DELAY
 * The latch resets some 30 ns after the falling clock edge. The logic opens a switch just
 * after that edge, and the reset kick would otherwise still be settling on the cap.
-xclk_inv_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one small gate on the clock line
-xclk_inv_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 xclk_slow_n clk_slow clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the reset delay with the cap below
 xclk_slow_p clk_slow clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evaluation starts within a few ns
 xclk_delay clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
@@ -61,7 +68,10 @@ xsignal_dummy_p vs sample_buf vs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad
 xsignal_cap vs vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ matched to the baseline cap
 
 * STRONGARM LATCH
+* The tail is grounded through every reset. Left floating, it creeps up over the tens of
+* microseconds between decisions and pulls the held baseline along through the gates.
 xtail tail clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, so the input pair integrates with a higher gm/Id
+xtail_rest tail clk_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on exactly while xtail is off, 3 uA through the pair in reset
 xclamp_tail tail timeout clamp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a strong tail, resolves a near tie in a few ns
 xclamp_s drain_s timeout_late clamp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ grounds a drain that an exact tie left floating
 xclamp_b drain_b timeout_late clamp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xclamp_s
@@ -108,5 +118,22 @@ xclear_na comp_b clear_b clear_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xclear_nb clear_mid comp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set gate
 xclear_pa comp_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set gate
 xclear_pb comp_b comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the set gate
+
+* WIRE LOADS
+* Estimates for the schematic, 2 fF per 10 um of minimum metal, rounded up, over a floor plan
+* with the two caps side by side, their switches above them, the latch below them and the
+* clock delay and timeouts beside the latch.
+CWVB vb vss 8f $ 40 um, switch across the cap to both gates
+CWVS vs vss 8f $ matches vb
+CWDS drain_s vss 4f $ 20 um, pair to latch, reset, clamp and load
+CWDB drain_b vss 4f $ matches drain_s
+CWOS out_s vss 4f $ 20 um, cross-coupled gates, reset and buffer
+CWOB out_b vss 4f $ matches out_s
+CWCK clk vss 4f $ 20 um, edge of the block to the gate
+CWST strobe vss 4f $ as clk
+CWCL clk_late_b vss 6f $ 30 um, delay to the buffer and the tail
+CWCB clk_buf vss 12f $ 60 um, every latch clock gate and both timeouts
+CWTO timeout vss 6f $ 30 um, timeouts to the tail clamp
+CWTL timeout_late vss 6f $ 30 um, timeouts to the drain clamps
 
 .ends comparator

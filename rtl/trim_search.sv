@@ -8,21 +8,25 @@ module trim_search (
     input  logic       comp,
     output logic       hold,
     output logic       sample,
+    output logic       strobe,                  // comparator clock enable
     output logic       inject,
     output logic [4:0] trim,
     output logic       done
 );
 
     localparam logic [5:0] WAIT_CYCLES  = 6'd60;
-    localparam logic [4:0] TRIAL_CYCLES = 5'd20;
+    localparam logic [4:0] TRIAL_CYCLES = 5'd24;
 
     // TRIAL SCHEDULE (falling edges from the start of a trial)
+    // inject returns low at the read, 17 us ahead of the next hold. The fall
+    // sends a test charge of the other sign, whose tail the trim does not
+    // cancel at the same code, and a fall at step 12 of a 20-cycle trial put
+    // the search's balance 2.6 codes below the static one at tt.
     localparam logic [4:0] TRACK_STEP      = 5'd0;
     localparam logic [4:0] HOLD_STEP       = 5'd1;
     localparam logic [4:0] INJECT_STEP     = 5'd2;
     localparam logic [4:0] SAMPLE_END_STEP = 5'd7;
     localparam logic [4:0] READ_STEP       = 5'd8;
-    localparam logic [4:0] INJECT_END_STEP = 5'd12;
 
     typedef enum logic [1:0] {
         WAITING,
@@ -39,7 +43,9 @@ module trim_search (
     assign next_step = (step == TRIAL_CYCLES - 5'd1) ? 5'd0 : step + 5'd1;
 
     // Every output moves on the falling edge, while the comparator resets and
-    // its sample switches may change. It latches on the rising edge.
+    // its sample switches may change. It latches on the rising edge, and only
+    // on the one edge inside the strobe, so that no evaluation kicks the held
+    // baseline before the decision.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= WAITING;
@@ -49,6 +55,7 @@ module trim_search (
             trim       <= 5'b10000;
             hold       <= 1'b1;
             sample     <= 1'b1;
+            strobe     <= 1'b0;
             inject     <= 1'b0;
             done       <= 1'b0;
         end else begin
@@ -73,20 +80,23 @@ module trim_search (
                         end
                         HOLD_STEP:       hold   <= 1'b0;
                         INJECT_STEP:     inject <= 1'b1;
-                        SAMPLE_END_STEP: sample <= 1'b0;
+                        SAMPLE_END_STEP: begin
+                            sample <= 1'b0;
+                            strobe <= 1'b1;
+                        end
                         READ_STEP: begin
+                            strobe <= 1'b0;
+                            inject <= 1'b0;
                             trim <= (comp ? trim : trim & ~test_bit) | (test_bit >> 1);
                             if (test_bit == 5'b00001) begin
-                                phase  <= FINISHED;
-                                inject <= 1'b0;
-                                done   <= 1'b1;
+                                phase <= FINISHED;
+                                done  <= 1'b1;
                             end else begin
                                 test_bit <= test_bit >> 1;
                                 hold     <= 1'b1;
                                 sample   <= 1'b1;
                             end
                         end
-                        INJECT_END_STEP: inject <= 1'b0;
                         default: ;
                     endcase
                 end

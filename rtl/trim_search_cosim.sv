@@ -4,11 +4,12 @@
 
 module trim_search_cosim (
     input  logic [2:0] digital_in,              // clk, rst_n, comp
-    output logic [8:0] digital_out              // hold, sample, inject, trim[4:0], done
+    output logic [9:0] digital_out              // hold, sample, strobe, inject, trim[4:0], done
 );
 
     logic       hold;
     logic       sample;
+    logic       strobe;
     logic       inject;
     logic [4:0] trim;
     logic       done;
@@ -19,12 +20,13 @@ module trim_search_cosim (
         .comp   (digital_in[0]),
         .hold   (hold),
         .sample (sample),
+        .strobe (strobe),
         .inject (inject),
         .trim   (trim),
         .done   (done)
     );
 
     // ivlng hands over the first node of a SPICE vector as the most significant bit.
-    assign digital_out = {hold, sample, inject, trim, done};
+    assign digital_out = {hold, sample, strobe, inject, trim, done};
 
 endmodule
