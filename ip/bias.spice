@@ -1,5 +1,5 @@
 * All currents derive from the beta multiplier's 10 uA, set by XRS.
-.subckt bias vbn vcn vbp vbn2 vgf vgfn vwell vret vref rst vdd vss
+.subckt bias vbn vcnf vbp vbn2f vgf vgfn vwell vret vref rst vdd vss
 
 * BETA MULTIPLIER
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ weak inversion, so I = n UT ln(K) / Rs
@@ -16,34 +16,40 @@ XMS3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 
 * PREAMPLIFIER BIAS
 XMP3 vbnd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 vbnd vbnd vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.89 as=0.89 pd=6.74 ps=6.74 $ 1/26 of the 260 uA sink
-XMP4 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/4 of the 40 uA load
+XMB1 vbnd vbnd vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=8 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ the sink's length; 3.2 um for 240 uA, since the diode sits 0.3 V above the sink's drain
+XMP4 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ the load's size, for 10 uA and a low saturation voltage
 XMB2 vbpd vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP5 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
-XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two Vgs, so the fold node sits near 0.5 V
-XMB4 nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two Vgs, so the fold node sits near 0.7 V; large for their flicker noise on vcn
+XMB4 nc nc vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 XG vbnd vbpd vbn vbp rst vdd vss bias_gate_filter
+XFC vcn vcnf rst vdd vss bias_rc_filter
+XCC vcnf vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF to vdd, so that fold and the input device's drain follow a supply step
 
 * SHAPER AND BUFFER BIAS
 XMP6 vbn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB5 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFS vbn2 vbn2f rst vdd vss bias_rc_filter $ the shaper's copy
+XCS vbn2f vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 
 * INPUT LEVEL REPLICA
 * A 1/20 copy of the preamplifier in unity gain, so that vlev sees XM1's current and drain voltage.
 XML dl vlev vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one finger of the input device
-XMLS dl vbn vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=2 ad=1.26 as=1.26 pd=9.28 ps=9.28 $ widths set for 1/20 of the currents, not of the widths: narrow devices run weak
+XMLS dl vbn vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=8 ad=1.2 as=1.2 pd=8.88 ps=8.88 $ widths set for 1/20 of the currents, not of the widths: narrow devices run weak
 XMLC vlev vcn dl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLP vlev vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=2 ad=0.25 as=0.25 pd=2.28 ps=2.28
 XCL vlev vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, closes the replica's unity-gain loop
-XBR vlev vref vref vbn2 vdd vss bias_nbuf
+XBR vlev vrefb vrefb vbn2 vdd vss bias_nbuf
+XCR vrefb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, the buffer's own load
+XFR vrefb vref rst vdd vss bias_rc_filter
+XCF vref vdd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF to vdd, which the input and pa follow
 XBT vlev vret vret vbn2 vdd vss bias_nbuf
 * WELL LEVEL
 XMLW vlw vlw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ at a tenth of the density, about 0.15 V above the input, reverse-biasing the units' sources
 XMB8 vlw vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA
 XBW vlw vwell vwell vbn2 vdd vss bias_nbuf
 XCW vwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF filter
 XCT vret vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, takes the units' return currents
 
 * FEEDBACK GATE REPLICA
@@ -61,6 +67,26 @@ XBN vgr vgfn vgfn pb vdd vss bias_pbuf
 XCG vgf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCN vgfn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF against the step that the near gates couple in
 .ends bias
+
+* The shaper takes vref as its reference and the cascode and the shaper's current sources
+* take vcn and vbn2, so the noise of the buffer, the level replica and the bias mirrors
+* reached the output. Eight PMOS in triode (about 1 MOhm each at vref's level) and the
+* caller's cap filter each of them. Reset shorts the chain so that the node settles at
+* power-up in the bias block's own time.
+.subckt bias_rc_filter a b rst vdd vss
+XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR1 a vss n1 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss, so on from 0.75 V at every corner
+XR2 n1 vss n2 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR3 n2 vss n3 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR4 n3 vss n4 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR5 n4 vss n5 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR6 n5 vss n6 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR7 n6 vss n7 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR8 n7 vss b a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSN a rst b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bypass during reset
+XSP a rstb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bias_rc_filter
 
 * Unity-gain buffer with NMOS input, for levels near the input's.
 .subckt bias_nbuf inp inn out vbn2 vdd vss

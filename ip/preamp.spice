@@ -8,10 +8,10 @@ XI in vtp inject vss preamp_inject
 .ends preamp
 
 .subckt preamp_amp in pa vbn vcn vbp vdd vss
-XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=120 ps=120 $ lvt for headroom at ss_cold; 220 uA near weak inversion for gm
-XM2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=90 ps=90 $ 260 uA sink; its flicker noise was 270 e at 40/1
-XM3 pa vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ cascode, 40 uA
-XM4 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ 40 uA load, no cascode to keep pa's upper headroom
+XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=14.5 pd=120 ps=120 $ lvt for headroom at ss_cold; 230 uA near weak inversion for gm
+XM2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=11.6 as=11.6 pd=90 ps=90 $ 240 uA sink; long for 0.4 V of overdrive, so its gm and flicker noise stay below the input's
+XM3 pa vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=12 ps=12 $ cascode, 10 uA
+XM4 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=24 ps=24 $ 10 uA load, no cascode to keep pa's upper headroom; at 40 uA it left saturation near the 20 fC peak at ff and 85 C
 XCC pa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, sets the dominant pole with Cd's branch
 .ends preamp_amp
 

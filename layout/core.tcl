@@ -17,18 +17,21 @@ set cinj_side 3.01
 
 # Unit columns about Mf, mirrored pairs outwards. The single units sit next to Mf,
 # where a gradient moves them least, with bit 3 and the half across from each other.
-# The fixed units and bit 4 pair up about Mf.
+# The fixed units and bit 4 pair up about Mf, and the fixed half sits across from bit 0.
 set unit_order {
-    {T3 FQ} {T1 T2} {F0 F1} {T4A T4B} {F2 F3} {F4 F5} {F6 F7} {T0 spare}
+    {T3 FQ} {T1 T2} {F0 F1} {T4A T4B} {F2 F3} {F4 F5} {F6 F7} {T0 FH}
 }
 
 # Extra Rc copies of the fractions, by column offset, four rows deep. A column under
 # a fraction's head holds that fraction, so that one middle-node line serves both.
 set extension {
     -8 T0 -7 spare -6 T0 -5 T0 -4 T0 -3 T1 -2 T1 -1 FQ
-    0 FQ 1 FQ 2 T2 3 T0 4 T0 5 T1 6 T0 7 T0 8 spare
+    0 FQ 1 FQ 2 T2 3 T0 4 T0 5 T1 6 T0 7 T0 8 FH
 }
 set extension_rows 4
+# The fixed half keeps its Rc copies under its own column and its far end on x.
+set rc_copies(FH) 5
+set far_net(FH) x
 array set rc_copies {FQ 13 T2 5 T1 13 T0 32}
 
 # Far end of each unit
@@ -424,12 +427,17 @@ dict for {k unit} $columns {
 }
 foreach {k unit} $extension {
     if {$unit eq "spare"} continue
-    set j [lsearch $jumper_nets $unit]
-    set y1 [expr {$jumper_top - $j*140 - 40}]
     set y2 $bottom_line
     if {[dict exists $blocked $k]} {
         set y2 [expr {$ext0_y - ([dict get $blocked $k]-1)*$row_pitch - 78}]
     }
+    set j [lsearch $jumper_nets $unit]
+    if {$j < 0} {
+        # copies under the unit's own column join its middle-node line directly
+        rect metal1 [expr {[mid_x $k] - 23}] $y2 [expr {[mid_x $k] + 23}] $rc_line
+        continue
+    }
+    set y1 [expr {$jumper_top - $j*140 - 40}]
     via1 [mid_x $k] $y1
     via2 [mid_x $k] $y1
     lappend jumper_span($unit) [mid_x $k]
@@ -451,7 +459,7 @@ foreach ty [list $tap_top $tap_bottom] {
     rect viali [expr {$array_left + 60}] [expr {$ty + 18}] [expr {$array_right - 60}] [expr {$ty + 52}]
     rect metal1 [expr {$array_left + 40}] [expr {$ty + 12}] [expr {$array_right - 40}] [expr {$ty + 58}]
 }
-foreach k {-9 9 8} {
+foreach k {-9 9} {
     rect metal1 [expr {[mid_x $k] - 23}] [expr {$tap_bottom + 12}] [expr {[mid_x $k] + 23}] [expr {$tap_top + 58}]
 }
 rect nwell [expr {$array_left - 40}] [expr {$tap_bottom - 40}] [expr {$array_right + 40}] [expr {$tap_top + 110}]
