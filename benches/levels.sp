@@ -12,7 +12,7 @@ op
 let vgf_v = v(xch.vgf)
 let vgfn_v = v(xch.vgfn)
 let in_v = v(in)
-let pa_rest_v = v(xch.pa)
+let pa_rest_v = v(xch.xo.pa)
 let vret_offset_mv = (v(xch.vret) - v(in)) * 1000
 let unit_vsg_v = v(in) - v(xch.vgf)
 echo "vgf_v = $&vgf_v"
@@ -26,9 +26,9 @@ echo "unit_vsg_v = $&unit_vsg_v"
 alterparam qdet = 20
 alterparam tdet = 1u
 reset
-save v(xch.pa) v(vdd) v(out)
+save v(xch.xo.pa) v(vdd) v(out)
 tran 10n 4u
-meas tran pa_peak max v(xch.pa) from=1u to=3u
+meas tran pa_peak max v(xch.xo.pa) from=1u to=3u
 meas tran out_low min v(out) from=1u to=3u
 let pa_headroom_v = v(vdd)[0] - pa_peak
 echo "pa_headroom_v = $&pa_headroom_v"

@@ -1,62 +1,25 @@
 preamp_loop: loop gain of the preamplifier with the detector and the rest of the channel
-.param tsel=1 gsel=1 qdet=0 tdet=2u
+.include $ROOT/ip/channel.spice
+.param tsel=1 gsel=1 qdet=0 tdet=2u qtest=0 ttest=1u ileak=1n
 .param probe=0
 .include $ROOT/benches/static_code.inc
 
-* signoff supplies a cell only to a deck that instantiates the cell itself, so the
-* pieces of the preamplifier come from its file.
-.include $ROOT/ip/preamp.spice
-
-* CHANNEL BLOCKS
-* Wired as the channel, except that the amplifier's input ina is apart from the input node in.
-XB vbn vcn vbp vbn2 vgf vgfn vwell vret vref 0 vdd 0 bias
-XA ina pa vbn vcn vbp vdd 0 preamp_amp
-XF in pa vgf vgfn vwell vret rst vdd 0 preamp_feedback
-XI in vtp inject 0 preamp_inject
-XZ pa y x vret vgf vgfn vwell trim0 trim1 trim2 trim3 trim4 vdd 0 pole_zero
-XS pa y x out vref vbn2 tsel0 tsel1 gsel0 gsel1 vdd 0 shaper
-XC out hold sample clk comp vdd 0 comparator
-
-* WIRE LOADS
-CWIN in 0 20f
-CWPA pa 0 40f
-CWY y 0 10f
-CWX x 0 30f
-CWOUT out 0 30f
-CWGF vgf 0 60f
-CWGN vgfn 0 60f
-CWRT vret 0 60f
-CWWL vwell 0 60f
-CWRF vref 0 40f
+* CHANNEL WITH THE PREAMPLIFIER'S LOOP OPEN
+XCH in ina x x vgf vgfn vwell vret vref vgf vgfn vwell vret vref out comp vtp inject rst hold sample strobe clk
++ trim0 trim1 trim2 trim3 trim4 tsel0 tsel1 gsel0 gsel1 vdd 0 channel_open
+XDET in vdd 0 detector
+.include $ROOT/benches/board.inc
 
 * LOOP PROBE
 * Tian's injection: the voltage source carries the DC, so the operating point is the channel's.
 VLOOP ina in dc 0 ac {1-probe}
 ILOOP 0 in dc 0 ac {probe}
 
-* SUPPLY
-VDD vdd 0 {vdd}
-VTP vtps 0 1.0
-RTP vtps vtp 1k
-
-* DETECTOR
-CDET in 0 2p
-IDET in 0 pwl(0 1n {tdet} 1n {tdet+1n} {1n+qdet*1f/11n} {tdet+11n} {1n+qdet*1f/11n} {tdet+12n} 1n)
-
-* PRODUCTION SETTINGS
-VTS0 tsel0s 0 {vdd*(tsel-2*floor(tsel/2))}
-VTS1 tsel1s 0 {vdd*floor(tsel/2)}
-VGS0 gsel0s 0 {vdd*(gsel-2*floor(gsel/2))}
-VGS1 gsel1s 0 {vdd*floor(gsel/2)}
-RTS0 tsel0s tsel0 1k
-RTS1 tsel1s tsel1 1k
-RGS0 gsel0s gsel0 1k
-RGS1 gsel1s gsel1 1k
-
 * COMPARATOR IDLE AND RESET OPEN
 VHOLD hold 0 {vdd}
 VSAMPLE sample 0 {vdd}
 VCLK clk 0 0
+VSTROBE strobe 0 0
 VRST rst 0 0
 VINJ inject 0 0
 

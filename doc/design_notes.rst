@@ -50,10 +50,35 @@ Decay constant set by weak inversion
 At 1 nA of leakage the units work near weak inversion, where a device's incremental resistance
 cannot exceed n UT / I. Mf's decay constant comes out near 3.5 us, not 10 us (scratch pulses), and the zero needs
 10/(1 - R1 Cd/(Rf Cf)) units, about 12, rather than 10.5. The fixed part of the array is 9.5
-units at first, and 8.25 units after the change of R1 below, so that the balance sits near
-code 17 at tt, 17 at ss_hot, 20 at ss_cold and 19 at ff_cold (code_sweep bench). A decay near
-10 us needs strings of five or more devices to an element and brings back the delayed decay
-above; this is open.
+units at first, 8.25 units after the change of R1 below, and 8.75 units after the change of
+the preamplifier's load (see the trim range below).
+
+The decay bench now prints the constant, and the project's row decay_constant holds it to 7 to
+13 us. It reads 3.76 us at tt (decay bench). The bound is set by the current. A weak-inversion
+device that carries I has an incremental resistance of at most n UT / I, reached in
+saturation, and in the T unit Rb and Ra carry the whole current, so the unit gives at most
+about 2 UT / I. With Cf of 100 fF that is 5.2 us at 27 C and 1 nA, and 6.2 us at 85 C. Each
+device that comes near its bound drops several UT, and that drop lifts pa's rest level
+above the input. We made three attempts, each on a scratch copy with the decay and levels
+benches at tt:
+
+- A longer gate-replica sink (XMB7 from 6 to 18 um), which sets vgf nearer the units'
+  saturation current. The constant rose to 4.29 us, and pa's headroom fell to 0.332 V
+  against the project's 0.35 V.
+- Leakage that the feedback does not carry. A replica of the leakage (an nfet_01v8 of
+  0.42/20 um into four parallel pfet_01v8 diodes, mirrored into the input by one more)
+  delivered 1.15 nA into the input, so Mf carried only the rest. The constant came to
+  6.03 us at tt, 7.23 us at ss_hot, 13.4 us at ss_cold and 5.70 us at ff_cold, and pa's
+  headroom rose to 0.403 V. The spread follows the replica's mismatch against the real
+  leakage, which a user sets by the detector. With one diode in place of four the replica
+  gave 4.6 nA and pa railed at 0.25 V. The scheme ties the channel to one leakage, so it was
+  not kept.
+- Two units in series as Mf, which doubles the bound. The constant came to 9.05 us at tt, but
+  pa rests 88 mV higher and its headroom falls to 0.280 V. The array would need units of
+  twice the length as well.
+
+The constant therefore trades directly against pa's headroom. The design keeps one unit and
+the row stays open with its figure.
 
 Pulse too slow
 --------------
@@ -75,7 +100,10 @@ The first ENC estimate was 1700 e at tt (noise bench), 96% of it from the bias b
 XM2 mirrors its diode with a ratio of 26, and the diode's flicker noise came through whole. The
 gates of the sink and the load, and those of the level replica, now pass through four long
 NMOS in triode and 10 pF, a corner near 13 kHz, which reset shorts at power-up. XM2 went from
-40/1 to 80/2 um for its own flicker noise. ENC is 305 e at tt and 338 e at ss_hot.
+40/1 to 80/2 um for its own flicker noise, and ENC came to 305 e at tt and 338 e at ss_hot.
+The sink then still gave about 27% of the output noise power at tt and the input device 6%.
+At 80/8 um the sink runs at 0.4 V of overdrive, so its gm and its flicker noise fall below
+the input device's, with its diode (XMB1) and the level replica's sink lengthened to match.
 
 A model bin that gives nan
 --------------------------
@@ -111,10 +139,157 @@ With tsel chosen from the first pulse and gsel from the same pulse, the gain cam
 21.4 mV/fC at tt, because tsel moves the gain by some 4%. The production trim now takes a
 second pulse at the new tsel for gsel, and the gain is 20.0 mV/fC at tt (pulse bench).
 
-INL when fast and hot (open)
-----------------------------
-At ff, 1.9 V and 85 C the INL is 2.9% and pa comes within 0.26 V of VDD at a 20 fC peak
-(rows inl_ff_hot and levels_headroom_ff_hot of the whole sign-off run). A load of twice the
-width (40/2 um) gave 3.07% and 0.23 V (scratch copy), so the load's headroom is not the main
-cause. vgf sits at 1.1 V there and the units run deepest in weak inversion, which points at
-their nonlinearity. The rows stay open.
+Preamplifier load out of saturation when fast and hot
+-----------------------------------------------------
+At ff, 1.9 V and 85 C the INL was 2.9%, pa came within 0.26 V of VDD at a 20 fC peak, the
+gain read 16.2 mV/fC at ff, 1.7 V and 85 C with high passives, and the search ended at code 2
+there. The load XM4 (20/2 um at 48 uA) had a saturation voltage of 0.36 V with only 0.40 V
+across it, so the preamplifier's DC loop gain fell to 37 dB and Cf's effective value grew by
+about 30%. Fewer units then balanced the tail. A load of twice the width at twice the current
+(3.07%) left the saturation voltage where it was. The load now runs at 10 uA from a larger
+diode (XMP4 20/2 um), and the sink at 240 uA keeps the input device's current. The loop gain
+at ff and 85 C is 47 dB, and the INL there is 0.31% (linearity bench, schematic).
+
+Headroom when fast and hot (open)
+---------------------------------
+pa still comes within 0.22 V of VDD at a 20 fC peak at ff, 1.9 V and 85 C (levels bench). The
+input device's Vsg spreads by 0.31 V, from 0.75 V at ss_cold to 0.44 V at ff and 85 C, and pa
+rests near the input's level and rises by the 20 fC swing, so no one size serves both the
+headroom there and vgf at ss_cold, where the units' gates need room below the input. We made
+three attempts, on scratch copies:
+
+- A load of twice the width at twice the current, 3.07% INL and 0.23 V.
+- An input device of 100/1 um with its replica at 5/1 um. The spread fell to 0.225 V and the
+  headroom rose to 0.400 V, but vgf at ss_cold fell to 0.115 V against the project's 0.2 V.
+- 2.1 times the input current at ff and 85 C alone, which gave 0.331 V. The sink's saturation
+  voltage then came within 40 mV of the fold node, and the supply current rose to 0.99 mA.
+  About 2.4 times the current would be needed.
+
+The row stays open at 0.22 V.
+
+Bias noise at the output
+------------------------
+With the sink at 80/8 um, the .noise breakdown at tt still gave about 24% of the output noise
+power to the vref buffer and the level replica, 3% to vcn and 4% to vbn2, against some 8% for
+the input device. ENC was 279 e at tt and 316 e at ss_hot (noise bench). vref, vcn and the
+shaper's copy of vbn2 now pass through eight pfet_01v8_lvt of 0.42/20 um in triode, about
+1 MOhm each, into a MIM cap, and reset bypasses each chain so that start-up is unchanged. ENC
+is now 229 e at tt and 252 e at ss_hot, the input device gives 12% of the output noise and the
+bias block about 6%. The shaper's input pair gives 21% and Mf about 19%.
+
+Filter caps that broke the supply rejection
+-------------------------------------------
+The first filter caps went to ground. A 1 mV supply step then put 2052 e into the channel at tt
+with the vref cap to ground, and 547 e with the vcn cap to ground (supply_step bench). x and
+the fold node must follow VDD as the input and pa do, because the input follows VDD by
+1.026 mV per mV through the input device. The vref and vcn caps now return to VDD, and the
+step gives 337 e at tt and 431 e at ss_hot against 450 e.
+
+Trim range off centre
+---------------------
+With the new load the balance codes sat near 19 to 20 at the corners and below 0 at ff, 85 C and
+1.7 V, where the search ended at code 2. Removing half a fixed unit moved the balance the wrong
+way, to 23, since fewer fixed units need more trim units. A fixed half unit was added instead,
+8.75 units in all. The balance now lies at 15.1, 14.6, 15.8 and 14.8 at tt, ss_hot, ss_cold and
+ff_cold, and at 13.2 to 17.6 over the crossings (code_sweep bench, extracted core).
+
+INL at the cold corners
+-----------------------
+At ff_cold the INL is near 1% at the code that the search finds, and the gain rises with
+charge. vwell rests below pa's peak at every corner but ss_hot, so the units' sources next to
+pa are forward-biased there by up to 73 mV at 20 fC. That is not the cause. With vwell driven
+from an ideal source 0.45, 0.35 and 0.25 V below VDD, the INL at ff_cold read 1.013, 1.031 and
+1.049% (scratch copies), so raising vwell makes it slightly worse, and each 100 mV of vwell
+takes some 20 mV from vgf at ss_cold. The residual is smooth from 1 fC with no kink. With its
+well at a fixed level, a unit's device next to pa conducts more with pa's rise through the body
+effect as well as through its source voltage. We made two attempts:
+
+- vwell raised, as above, which made the INL worse.
+- The well of each unit's device next to pa (Rb) tied to pa itself, which removes its body
+  effect. The INL at ff_cold fell to 0.854% (schematic, linearity bench), but the code sweep's
+  largest step grew from 20 to 32% off the mean at tt and to 46% at ff_cold, near the row's 50%,
+  and the gain at 20 fC came within 0.03 mV/fC of the window. It would also need a well of its
+  own for every Rb in the drawn array. It was not kept.
+
+The project's row inl_corners stays open at ff_cold.
+
+Undershoot read too late
+------------------------
+The pulse measurement first read the tail from 5 us after the charge onwards. At code 0 the
+undershoot peaks 3.8 to 4.5 us after the charge, so the untrimmed figure was understated
+(2.23% read against 2.36% at tt, and 1.53% against 2.07% at ff_cold). The undershoot is now the
+largest excursion of opposite sign anywhere after the peak, and a tail of the same sign is still
+read from 5 us on. The measurement's known-answer tests include the closed form with the zero
+mis-set, whose undershoot peaks before 5 us, in both orders.
+
+Comparator baseline moved by its own latch
+------------------------------------------
+In the first cut the latch evaluated on every clock edge while the baseline cap vb floated for
+six cycles. Each evaluation swung vb by about 180 mV through the gate capacitance of the input
+pair, and at the channel bench's tolerances vb also stepped by about 0.2 mV a cycle. The search
+ended at code 13 with the balance at 17.3. Three faults were behind it:
+
+- Clocked evaluations while the caps held. The logic now has a strobe output, high for the one
+  cycle that holds the decision, and the comparator gates the raw clock with it, so the latch
+  evaluates exactly once per trial, after both switches have opened.
+- The latch's tail floated between evaluations and crept from 0.53 to 0.67 V over the tens of
+  microseconds between decisions, which coupled 2.3 mV into vb through the pair. A small NMOS
+  now grounds the tail through every reset.
+- Gated after the reset delay, the late reset edge let a 25 ns evaluation through just as the
+  strobe rose. The gate sits on the raw clock, ahead of the delay.
+
+Test charge of the other sign
+-----------------------------
+With the strobe in place, the comparator's held difference was still about 1.13 times the
+shaper's own change less 0.54 mV. inject fell at step 12 of a 20-cycle trial, and that fall
+sends a test charge of the opposite sign whose tail the trim does not cancel at the same code.
+Its tail was still in out at the next trial's hold and sample. inject now falls at the read,
+and a trial is 24 cycles long, so the opposite tail has 17 us to settle before the next hold.
+
+Input that follows the supply
+-----------------------------
+The input sits a Vsg below VDD, and the detector model first returned to ground. A 1 mV step of
+VDD moved the input by 0.99 mV and out by 40 mV, as much as 2 fC. The detector now returns to
+VDD, the input device's source, through its bias resistor and a 100 nF decoupling capacitor at
+the chip, so a supply step moves both of its ends together. The supply_step bench holds the
+charge that a 1 mV step puts into the channel to the specification's ENC.
+
+Core bench with floating trims
+------------------------------
+The first bench of the drawn core left the trim inputs and the bias nets to the extraction's
+ports. The operating point failed, the transient started from a wrong state and the gain read
+near zero. The core bench now drives every bias net from a source through 1 kOhm at the
+levels of the bias block at each corner, and holds x at vref.
+
+Charge-gain limits of the drawn core
+------------------------------------
+The core's own row first held the charge gain to 10/Cf within the MIM spread alone, and the
+schematic already missed it at ss_hot (8.07 mV/fC against 8.3). The row now takes Cf's spread
+of 86.6 to 114.5 fF, about 7.4 fF of extracted wiring at the input and the 8 to 10% that Mf
+discharges before the peak, which gives 7.3 to 10.7 mV/fC.
+
+Routing next to the input
+-------------------------
+In the first drawing the trim array's wires ran beside the input and under the MIM array. The
+balance code moved from 17.5 to 10.2 and the gain fell by 10% (channel on the extraction). The
+tracks are now ordered so that the quiet nets lie next to the input, the wires under the MIM
+array run in the order of their plates, and the top plates connect below the rows. pa's
+coupling to vgfn fell from 97 to 68 fF with narrower lines and a row pitch of 2.2 um, and the
+middle-node jumpers of the fractional units from 51 and 61 fF to 14 and 34 fF. The balance is
+now at code 18.1 on the extraction and 17.5 on the schematic.
+
+Planted fault lost under the drawn core
+---------------------------------------
+The channel's first planted circuit fault drew Cf at 200 fF in the preamplifier's schematic.
+Once the channel simulated the extracted core, the patched schematic no longer reached the
+run, and the gain row passed under the fault at every corner (whole sign-off run). The fault
+now draws the shaper's Csh at twice its area, in a block that stays schematic, and the core's
+own planted fault stands in its layout.
+
+Code-step bench on the old trial schedule
+-----------------------------------------
+After the trial grew to 24 cycles, the code_step bench still read out 13 and 19 us after the
+code change, as in a 20-cycle trial. The 1/8 unit's middle node, with its 34 parallel Rc
+devices, settles slowly, and the bench read up to 0.138 LSB at ss_hot against 0.1 LSB. The
+bench now reads at the next trial's hold and sample, 17 and 23 us after the change, and the
+largest change is 0.068 LSB (code_step bench at the four corners, extracted core).

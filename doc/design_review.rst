@@ -39,8 +39,9 @@ First review
      - breaks the trim
      - Every gate stays on vgf or vgfn; a trim unit's far end is steered between x and vret,
        which sit at one level, by two transmission gates.
-     - The code-step run (each bit toggled at the read time, no charge) is not built yet and
-       stands in the open list. The code sweep's monotonic steps show no code-dependent offset.
+     - code_step bench, row code_step at every corner: each bit toggled at the read time with
+       no charge moves out between the next hold and sample by at most 0.007 LSB at tt, against
+       0.1 LSB.
    * - vgf from a nA replica settles in milliseconds, and the input charges through 100 MOhm
        after power-up.
      - breaks the function and the CI budget
@@ -123,3 +124,117 @@ Second review
      - Rows levels_headroom_ff_hot and inl_ff_hot run the levels and linearity benches at ff,
        1.9 V and 85 C.
      - whole sign-off run (see the open list).
+
+Review of the first cut
+-----------------------
+
+A whole sign-off run of the first cut met every locked row on the schematic, and a reading of
+its waveforms found the cases below. The comparator's clocking changed as a result, and a
+reader with no part in that change read the changed plan before it was simulated. The cases
+that reading found are marked as such. Figures are from single-corner ``signoff sim`` runs of
+the bench named, on the extracted core unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - The comparator does not see the shaper's tail. The latch evaluated on every clock edge
+       while the baseline cap floated, each evaluation swung it by about 180 mV through the
+       input pair's gate capacitance, and at the channel bench's tolerance it stepped by about
+       0.2 mV a cycle. The search ended at code 13 with the balance at 17.3.
+     - breaks the trim
+     - The logic's strobe output gates the comparator's clock, so the latch evaluates once per
+       trial, after both switches have opened.
+     - comparator_trial bench (the real shaper, baseline held through whole trials), rows
+       comparator_held_error and comparator_decision at every corner: held error at most
+       0.033 mV against 0.1 mV (schematic). Channel bench, rows search_decisions and
+       search_balance at every corner: no wrong decision, at most 0.84 code from balance (whole
+       sign-off run). ``make channel-tight`` (reltol 1e-5) found code 17 at tt, as the bench's
+       own tolerance did, before the trim range was recentred (schematic).
+   * - What remained at a tight tolerance: the held difference was 1.13 times the shaper's
+       own change less 0.54 mV.
+     - breaks the trim
+     - inject fell at step 12 and sent a test charge of the other sign, whose tail reached the
+       next trial. It now falls at the read, in a trial of 24 cycles. The measurement read out
+       exactly at each switch's edge, where the switch kicks out by a few mV for some 10 ns,
+       and now reads it 2 ns ahead.
+     - Fit of the held difference against the shaper's change over the five trials: 1.003
+       times less 0.002 mV at tt, slopes 1.002 to 1.008 over the four corners (channel bench,
+       schematic). Known-answer case with a kick at each switch edge.
+   * - The latch's tail floated between evaluations, crept from 0.53 to 0.67 V and coupled
+       2.3 mV into the held baseline (reading of the changed clocking).
+     - breaks the trim
+     - An NMOS grounds the tail through every reset.
+     - comparator_trial bench, as above.
+   * - Gated after the reset delay, the late reset edge lets a 25 ns evaluation through as the
+       strobe rises (reading of the changed clocking).
+     - breaks the trim
+     - The strobe gates the raw clock, ahead of the delay.
+     - comparator_trial bench; logic testbench checks that the strobe covers exactly one
+       rising edge.
+   * - No bench saw the comparator's inputs during the search (reading of the changed
+       clocking).
+     - hides a trim fault
+     - comparator_trial bench on the real shaper. The logic testbench checks the strobe, and
+       the co-simulation check's ideal comparator evaluates only inside the strobe.
+     - ``make test``; comparator_trial bench at every corner.
+   * - The untrimmed undershoot was read from 5 us after the charge, while at code 0 it peaks
+       3.8 to 4.5 us after it.
+     - understates a reported figure
+     - The undershoot is the largest excursion of opposite sign anywhere after the peak, and a
+       tail of the same sign is still read from 5 us on.
+     - Known-answer cases with the zero mis-set, in both orders. pulse bench, row
+       untrimmed_undershoot: 2.39% at tt (schematic).
+   * - The decay constant is about 3.5 us where the specification asks for near 10 us.
+     - misses a requirement
+     - At 1 nA the units work near weak inversion, where the T unit gives at most about
+       2 UT / I. Three attempts (design notes) trade the constant against pa's headroom; none
+       is kept. ``make leakage-range`` records the largest leakage at which the channel still
+       trims and meets the undershoot row.
+     - decay bench, row decay_constant (7 to 13 us) at every corner: open, 2.5 to 5.8 us.
+   * - ENC misses the 300 e stretch (305 e at tt, 338 e at ss_hot). The sink XM2 gives 27% of
+       the output noise and the input device 6%.
+     - misses a stretch row
+     - XM2 at 80/8 um, and vref, vcn and the shaper's vbn2 filtered by triode PMOS chains
+       into MIM caps.
+     - noise bench, row enc_stretch: 229 e at tt and 252 e at ss_hot.
+   * - Fast and hot: INL 2.9% and headroom 0.26 V at ff, 1.9 V and 85 C; at ff, 85 C and
+       1.7 V the search ends at code 2.
+     - breaks INL and the trim range at ff, 85 C
+     - The preamplifier's load left saturation (design notes). It runs at 10 uA, and the fixed
+       part of the array is 8.75 units, which centres the balance.
+     - Rows inl_ff_hot (0.31%) and levels_headroom_ff_hot (0.22 V, open after three
+       attempts). code_sweep bench: balance 14.6 to 15.8 at the corners and 13.2 to 17.6 at
+       the crossings.
+   * - The crossings of the specification's ranges and the code-step run were never run.
+     - hides corner faults
+     - records/crossings.toml adds ss_cold with low passives, ff at 85 C and 1.7 V with low and
+       high passives, and ff_cold with high passives. The crossings' first run found the load
+       fault above; vgf at ss_cold with low passives is 0.194 V against 0.2 V and stays listed.
+     - ``make crossings``; code_step bench, row code_step at every corner.
+   * - The comparator had no estimated wire loads, and the loop benches included the blocks by
+       path, so they would not simulate the drawn core.
+     - hides layout effects
+     - Wire loads in the comparator. ip/channel.spice has an open form (channel_open) that
+       opens each loop at a pair of ports, and every loop bench uses it.
+     - preamp_loop, shaper_loop and buffer_loop benches at every corner, on the extracted
+       core.
+   * - The input follows the supply. The detector returned to ground while the input sits a
+       Vsg below VDD, so 1 mV on VDD moved out by 40 mV, as much as 2 fC.
+     - breaks noise and the trim on a real supply
+     - The detector returns to VDD, the input device's source, and is decoupled there at the
+       chip. vref and vcn are filtered to VDD, so x and the fold node follow it as well.
+     - supply_step bench, row supply_step (charge from a 1 mV step, at most the
+       specification's ENC of 450 e): 337 e at tt and 431 e at ss_hot.
+   * - INL near 1% at the cold corners at their balance codes, with the linearity bench at
+       code 16 and tt only.
+     - hides an INL miss
+     - The linearity bench finds its own code by the search's binary steps on static codes,
+       then sweeps 1 to 20 fC. The stated cause, forward-biased wells, is not the cause
+       (design notes).
+     - linearity bench, rows inl_corners and gain_20fc at every corner: ff_cold open at
+       1.03%.

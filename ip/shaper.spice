@@ -1,7 +1,8 @@
 * R1 and Rsh are split into equal segments of about 100 kOhm; tsel adds the same fractions to both.
-.subckt shaper pa y x out vref vbn2 tsel0 tsel1 gsel0 gsel1 vdd vss
+* x is the summing node of the network and xa the amplifier's input; the level above joins them.
+.subckt shaper pa y x xa out vref vbn2 tsel0 tsel1 gsel0 gsel1 vdd vss
 XR pa y tsel0 tsel1 vdd vss sh_r1
-XA vref x out vbn2 vdd vss sh_amp
+XA vref xa out vbn2 vdd vss sh_amp
 XF out x tsel0 tsel1 gsel0 gsel1 vdd vss sh_feedback
 .ends shaper
 
@@ -20,7 +21,6 @@ XB1E r1d r1e tsel0 vdd vss sh_short
 XB1F r1e y tsel1 vdd vss sh_short
 .ends sh_r1
 
-* The loop bench breaks the loop between sh_feedback and sh_amp.
 .subckt sh_feedback out x tsel0 tsel1 gsel0 gsel1 vdd vss
 * RSH, SAME FRACTIONS OF 2.25 MOHM
 XRS00 out rs00 vss sky130_fd_pr__res_high_po w=0.35 l=105.1 $ twenty of 99 kOhm

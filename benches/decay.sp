@@ -1,0 +1,35 @@
+decay: small-signal decay constant of the preamplifier output with the detector's leakage
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/static_code.inc
+
+* COMPARATOR IDLE
+VHOLD hold 0 {vdd}
+VSAMPLE sample 0 {vdd}
+VCLK clk 0 0
+VRST rst 0 0
+VINJ inject 0 0
+
+* A 1 fC charge moves pa by some 10 mV, under half a thermal voltage, so the units stay
+* near their operating point. The fit starts 4 us after the charge, once the units' middle
+* nodes have settled.
+.control
+alterparam qdet = 1
+alterparam tdet = 2u
+reset
+save v(xch.xo.pa)
+tran 20n 22u
+meas tran decay_base avg v(xch.xo.pa) from=1u to=2u
+meas tran decay_early find v(xch.xo.pa) at=6u
+meas tran decay_late find v(xch.xo.pa) at=14u
+let early = decay_early - decay_base
+let late = decay_late - decay_base
+if early > 0 and late > 0 and late < early
+  let decay_us = 8 / ln(early / late)
+  let step_mv = early * 1000
+  echo "decay_us = $&decay_us"
+  echo "decay_step_mv = $&step_mv"
+else
+  echo "pa does not decay towards its rest level: $&early V at 4 us, $&late V at 12 us"
+end
+.endc
+.end

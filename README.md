@@ -21,41 +21,124 @@ the residual tail of a shaped pulse after trim, at most 1.5% of the peak.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | ip/bias.spice | beta multiplier with start-up, filtered mirrors, a 1/20 replica of the preamplifier for the input level, a saturated replica for the feedback gates, unity-gain buffers for vgf, vgfn, vref, vret and vwell |
+| bias | ip/bias.spice | beta multiplier with start-up, filtered mirrors, a 1/20 replica of the preamplifier for the input level, a saturated replica for the feedback gates, unity-gain buffers for vgf, vgfn, vref, vret and vwell, and triode PMOS filters on vref, vcn and the shaper's vbn2 |
+| core | ip/core.spice | the drawn cell: preamp and pole_zero |
 | preamp | ip/preamp.spice | lvt PMOS-input folded cascode, Cf of 100 fF MIM, feedback unit Mf, reset switch, Cinj of 20 fF MIM with its inverter from vtp |
 | fb_unit | ip/fb_unit.spice | the feedback unit (a T of three pfet_01v8_lvt in triode) and its fractions |
-| pole_zero | ip/pole_zero.spice | Cd of ten Cf units, 8.25 fixed units, trim bits of 2, 1, 1/2, 1/4 and 1/8 units, far-end steering |
+| pole_zero | ip/pole_zero.spice | Cd of ten Cf units, 8.75 fixed units, trim bits of 2, 1, 1/2, 1/4 and 1/8 units, far-end steering |
 | shaper | ip/shaper.spice | R1 ahead of Cd, two-stage Miller amplifier, Rsh and Csh with 2-bit tsel and gsel |
-| comparator | ip/comparator.spice | matched sample switches onto two 1 pF MIM caps, StrongARM latch, SR latch |
-| trim logic | rtl/trim_search.sv | waits 60 cycles after reset, then five 20 us trials from code 16 |
+| comparator | ip/comparator.spice | matched sample switches onto two 1 pF MIM caps, StrongARM latch clocked inside the strobe, SR latch |
+| trim logic | rtl/trim_search.sv | waits 60 cycles after reset, then five trials of 24 cycles from code 16 |
 
-ip/channel.spice wires the blocks with estimated wire loads. The logic runs inside the channel's
-ngspice bench through d_cosim and Icarus, and drives the analog blocks through kit standard
-cells.
+ip/channel.spice wires the blocks. Its open form, channel_open, brings each feedback loop out to a
+pair of ports, so that the loop benches simulate exactly what the channel simulates. The logic
+runs inside the channel's ngspice bench through d_cosim and Icarus, and drives the analog blocks
+through kit standard cells.
+
+## Trim sequence
+
+Each trial opens the baseline switch (hold) one cycle after it starts, raises inject on the next
+falling edge, and opens the signal switch (sample) exactly 5 us after inject. The strobe is high
+for the one cycle that follows, so the comparator evaluates once, on the rising edge inside it,
+after both switches have opened. The logic reads the decision on the next falling edge, keeps
+the trial's bit when the tail is positive and lowers inject at the same time. A trial lasts
+24 cycles, so that the tail of inject's fall has settled before the next baseline is held.
+
+| Signal | Direction | Meaning |
+|---|---|---|
+| hold, sample | logic to comparator | high while the baseline and signal caps track out |
+| strobe | logic to comparator | enables the comparator's clock for one cycle a trial |
+| inject | logic to preamp | a step on Cinj, 20 fC into the input |
+| trim[4:0] | logic to pole_zero | steers the trim units' far ends to x (1) or vret (0) |
+| done | logic out | the search has ended; the switches stay open |
+
+## Supply and detector return
+
+The input sits a Vsg below VDD, at the input device's source, so the detector must return to
+VDD: its bias comes through a resistor and it is decoupled to VDD at the chip. A supply step
+then moves both of its ends together. vref and vcn are filtered onto caps to VDD for the same
+reason, so that x and the fold node follow the supply as the input and pa do. The benches model
+the detector so (benches/board.inc), and the supply_step bench holds the charge that a 1 mV
+step of VDD puts into the channel to the specification's ENC.
+
+## Layout
+
+The core (preamp, pole_zero and the trim array) is drawn by layout/core.tcl in Magic from the
+kit's device generators (`make layout`, `make layout-png` for doc/core_layout.png). Mf and the
+array units sit in one row about a common centre, in mirrored pairs with dummies at the ends,
+and Cf and the ten Cd units form a common-centroid MIM array with a ring of dummies. A unit
+that has no partner of its own weight is not exactly centred: the 1/8 unit sits about 0.4 of
+a column off the centre. The core's own row runs without mismatch samples.
+signoff/core.toml runs DRC, LVS against the schematics, the capacitance-only extraction and
+the core's own charge-gain row, and the channel's rows run on the extracted core.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on this tree (`signoff run signoff/channel.toml`), all on the schematic with estimated wire loads; no layout is drawn yet. Mismatch samples are fixed-seed at tt. The full table is build/signoff/channel/spec/table.md after a run, and signoff/pending lists what is open.
+Figures from a whole `signoff run signoff/channel.toml` on this tree, with the core simulated
+from its extraction and bias, shaper and comparator as schematics. signoff prints these rows as
+"on the schematic", since not every block is extracted; its notes name the blocks that stay
+schematic. Mismatch samples are fixed-seed at tt. The full table is
+build/signoff/channel/spec/table.md after a run, and signoff/pending lists what is open.
+`signoff run signoff/core.toml` passes DRC, LVS, extraction and the core's charge-gain row
+(7.66 to 9.74 mV/fC against 7.3 to 10.7).
 
-| Row | Limit | Result |
-|---|---|---|
-| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | 0.51 % at tt |
-| Residual tail with the found code, every corner | -1.5 to 1.5 % | 0.51 % at tt |
-| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | 0.66 % |
-| Found code, every corner / 10 mismatch samples | 1 to 30 | 13 to 16 / 7 to 18 |
-| Untrimmed tail at code 0 (reported) | none | 1.53 to 2.23 % |
-| Conversion gain, every corner | 17 to 23 mV/fC | 18.6 to 22.1 mV/fC |
-| Peaking time, every corner | 400 to 650 ns | 467 to 543 ns |
-| ENC at tt and ss_hot, estimate from .noise | 450 e rms (stretch 300) | 305 and 338 e rms |
-| INL over 1 to 20 fC, tt / 5 mismatch samples | 1 % | 0.56 % / 0.64 % |
-| Power at tt, comparator clocked | 0.9 mW | 0.78 mW |
-| Comparator offset, sigma of 30 samples | 1.5 mV | 0.86 mV |
-| Preamplifier loop phase margin, every corner | 60 deg | 92.4 deg |
-| Shaper loop phase margin, every corner | 60 deg | 65.2 deg at ff_cold |
-| Bias buffers' phase margin, every corner | 60 deg | 87.9 deg |
-| Start-up after the supply ramp, every corner | 10 us | 9.37 us at ss_cold |
-| INL and headroom at ff, 1.9 V, 85 C (the project's rows) | 1 %, 0.35 V | 2.9 %, 0.26 V (open) |
-| Model, logic bench, reset test and flow rows | see the specification | not built yet (open) |
+| Row | Limit | Result | Margin |
+|---|---|---|---|
+| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | -0.06 % at tt | 1.44 % |
+| Residual tail with the found code, every corner | -1.5 to 1.5 % | -0.45 % at ss_cold | 1.05 % |
+| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | -0.56 % | 0.94 % |
+| Found code, every corner / 10 mismatch samples | 1 to 30 | 13 to 16 / 8 to 21 | 7 codes |
+| Untrimmed tail at code 0 (reported) | none | 1.60 to 1.87 % | |
+| Conversion gain, every corner | 17 to 23 mV/fC | 18.3 to 21.5 mV/fC | 1.3 mV/fC |
+| Peaking time, every corner | 400 to 650 ns | 503 to 546 ns | 103 ns |
+| ENC at tt and ss_hot, estimate from .noise | 450 e rms (stretch 300) | 229 and 252 e rms | 48 e to the stretch |
+| INL over 1 to 20 fC, tt / 5 mismatch samples | 1 % | 0.63 % / 0.67 % | 0.33 % |
+| Power at tt, comparator clocked | 0.9 mW | 0.75 mW | 0.15 mW |
+| Comparator offset, sigma of 30 samples | 1.5 mV | 0.95 mV | 0.55 mV |
+| Preamplifier loop phase margin, every corner | 60 deg | 92.7 deg | 32.7 deg |
+| Shaper loop phase margin, every corner | 60 deg | 66.8 deg at ff_cold | 6.8 deg, thin |
+| Bias buffers' phase margin, every corner | 60 deg | 89.6 deg | 29.6 deg |
+| Start-up after the supply ramp, every corner | 10 us | 9.37 us at ss_cold | 0.63 us, thin |
+
+The project's own rows:
+
+| Row | Limit | Result | Margin |
+|---|---|---|---|
+| Comparator's held error, trial bench, every corner | 0.1 mV | 0.019 mV | 0.081 mV |
+| Search: wrong decisions / distance from balance, every corner | 0 / -1 to 1 code | 0 / -0.84 code at ff_cold | 0.16 code, thin |
+| Code step, every corner | 0.1 LSB | 0.068 LSB at ss_hot | 0.032 LSB |
+| Code sweep largest step off the mean, every corner | 50 % | 32 % at ss_cold | 18 % |
+| vgf, every corner | 0.2 V | 0.235 V at ss_cold | 35 mV, thin |
+| pa headroom at a 20 fC peak, every corner | 0.35 V | 0.368 V at tt | 18 mV, thin |
+| pa headroom at ff, 1.9 V, 85 C | 0.35 V | 0.22 V | open |
+| INL at the found code, every corner / ff, 1.9 V, 85 C | 1 % | 1.03 % at ff_cold / 0.31 % | open at ff_cold |
+| Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 18.6 to 22.3 mV/fC | 0.7 mV/fC |
+| Charge from a 1 mV supply step, every corner | 450 e | 431 e at ss_hot | 19 e, thin |
+| Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.5 to 5.6 us | open |
+| Model, logic bench, reset test and flow rows | see the specification | not built yet | open |
+
+## Leakage range
+
+`make leakage-range` runs the whole channel at tt, trimmed by its own logic, with 1, 3, 10, 30
+and 100 nA of detector leakage (build/records/leakage). Up to 10 nA it trims with no wrong
+decision, within 0.7 code of balance, and the residual tail stays within 0.08% (codes 14, 18
+and 22). At 30 nA the shaper's output rests at 0.45 V in place of 1.19 V, the production trim takes
+another tsel, and the search makes a wrong decision and ends far from balance, although the
+tail still reads 0.15%. At 100 nA the output sits near ground and the channel gives no pulse. The channel is therefore specified to 10 nA
+of leakage.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at ss, 1.7 V, -40 C with low passives, at ff,
+1.7 V, 85 C with low and with high passives, and at ff, 1.9 V, -40 C with high passives
+(records/crossings.toml). Single-corner runs of the levels, pulse, code_sweep, comparator_trial
+and channel benches at these crossings met every row but two: vgf is 0.194 V against 0.2 V at
+ss with low passives, and pa's headroom is 0.20 to 0.22 V at ff and 85 C, as in the open row
+for that corner. The trim's balance lies at codes 13.2 to 17.6 there. A whole run of the target
+after the last changes finished the ss crossing only (stability, start-up and levels, with the
+same vgf miss) and was not completed.
 
 ## Use
 
@@ -65,12 +148,17 @@ at the specification's corners and holds each figure to its limit. Only a run wh
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 ```
-make sim     # the whole channel at typical: power-up, on-chip trim, a 10 fC pulse
-make test    # measurement package and trim logic tests
+make sim              # the whole channel at typical: power-up, on-chip trim, a 10 fC pulse
+make test             # measurement package and trim logic tests
+make layout           # the drawn core, build/layout/core.gds
+make channel-tight    # the channel at typical with reltol 1e-5, to compare the found code
+make leakage-range    # record: the channel at typical over 1 to 100 nA of detector leakage
+make crossings        # record: each block's shortest bench at the crossings of the ranges
 ```
 
-`.ci/run` installs what it needs, builds the logic, runs `make test` and then
-`signoff run signoff/channel.toml`.
+`.ci/run` installs what it needs, builds the logic and the layout, runs `make test` and then
+`signoff run` on every configuration in signoff/ (the channel and the drawn core). The records
+are too long for CI; their results are given below with the run that made them.
 
 ## Layout of the tree
 
@@ -80,6 +168,8 @@ make test    # measurement package and trim logic tests
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | rtl/ | trim search and its co-simulation wrapper |
 | meas/ | Tcl measurement package and the post scripts that signoff runs after a deck |
+| layout/ | the core's Magic script and its plot script |
 | tests/ | known-answer tests of the measurement package, logic tests, planted faults |
-| signoff/ | the configuration, the locked limits and the open list |
-| doc/ | design review and design notes |
+| signoff/ | the configurations, the locked limits and the open list |
+| records/ | the configuration of the crossings record |
+| doc/ | design review, design notes and the layout plot |
