@@ -68,6 +68,7 @@ tran 5n 37u
 let half = $&vdd / 2
 let held_error_mv = 0
 let decision_ok = 1
+let decided = 0
 let trial = 0
 while trial < 2
   let start = 4u + 24u * trial
@@ -88,6 +89,7 @@ while trial < 2
     let held_error_mv = abs(error_mv)
   end
   if abs(shaper_mv) > 0.1
+    let decided = decided + 1
     if (trial_comp > half) ne (shaper_mv > 0)
       let decision_ok = 0
     end
@@ -95,6 +97,11 @@ while trial < 2
   let trial = trial + 1
 end
 echo "held_error_mv = $&held_error_mv"
-echo "decision_ok = $&decision_ok"
+* A trial within 0.1 mV of balance is a tie and checks nothing, so two ties give no figure.
+if decided > 0
+  echo "decision_ok = $&decision_ok"
+else
+  echo "every trial lies within 0.1 mV of balance, so no decision was checked"
+end
 .endc
 .end

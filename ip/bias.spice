@@ -74,9 +74,9 @@ XCN vgfn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF against the step that t
 * caller's cap filter each of them. Reset shorts the chain so that the node settles at
 * power-up in the bias block's own time.
 .subckt bias_rc_filter a b rst vdd vss
-XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter for the bypass's PMOS gate
 XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR1 a vss n1 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss, so on from 0.75 V at every corner
+XR1 a vss n1 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate on vss; only gate current flows, so even a weak channel passes the level exactly
 XR2 n1 vss n2 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR3 n2 vss n3 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR4 n3 vss n4 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -85,7 +85,7 @@ XR6 n5 vss n6 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.4
 XR7 n6 vss n7 a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR8 n7 vss b a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSN a rst b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bypass during reset
-XSP a rstb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP a rstb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes levels near vdd that the NMOS cannot
 .ends bias_rc_filter
 
 * Unity-gain buffer with NMOS input, for levels near the input's.
@@ -111,7 +111,7 @@ XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * (about 1.2 MOhm) and 10 pF put the corner near 13 kHz, below the shaper's band. Reset
 * shorts them so that the gates settle at power-up in the bias block's own time.
 .subckt bias_gate_filter vbn vbp vbnf vbpf rst vdd vss
-XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter for the bypass's PMOS gate
 XRIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRN1 vbn vdd n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate on vdd, 300 kOhm each; at 0.42 um wide the card gives nan at ss_hot
 XRN2 n1 vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
