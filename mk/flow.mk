@@ -1,0 +1,5 @@
+# STOCK FLOW
+.PHONY: flow
+
+flow:
+	tclsh flow/flow.tcl build/flow

@@ -167,6 +167,7 @@ are too long for CI; their results are given below with the run that made them.
 | ip/ | the blocks, hand-written SPICE |
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | rtl/ | trim search and its co-simulation wrapper |
+| flow/ | configuration, constraints and script that take the trim search through the stock OpenROAD flow |
 | meas/ | Tcl measurement package and the post scripts that signoff runs after a deck |
 | layout/ | the core's Magic script and its plot script |
 | tests/ | known-answer tests of the measurement package, logic tests, planted faults |
