@@ -1,0 +1,322 @@
+Channel datasheet
+=================
+
+The channel amplifies the charge of a 2 pF PIN diode with up to 10 nA of leakage and shapes it
+into a CR-RC pulse that peaks about 0.5 us after the charge. A folded-cascode preamplifier
+integrates the charge on Cf (100 fF), and its feedback unit Mf, a T of three lvt PMOS in
+triode, discharges Cf. A pole-zero network cancels the slow decay that Mf leaves. Its
+resistor is an array of copies of Mf on the same gate bias, so the zero follows the pole over
+process and temperature. The last few units of that array are set by a 5-bit trim, which the
+channel finds by itself at power-up with a comparator and a binary search. A two-stage CR-RC
+shaper follows, whose time constant and gain are set once at test by tsel and gsel.
+
+Every figure below names the run that made it. "Whole sign-off run" means the last
+``signoff run`` of the channel configuration, whose rows are listed under Results. "make
+plots" means the runs made for the plots, single-corner ``signoff sim`` runs on the same
+netlists.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - input
+     - Detector. It sits a Vsg below VDD, so the detector returns to vdd.
+   * - out
+     - output
+     - Shaper output, a falling pulse from a baseline near 1.19 V at tt (pulse bench, make
+       plots).
+   * - comp
+     - output
+     - Comparator decision, high when the trial's tail is positive.
+   * - vtp
+     - input
+     - Test pulse level, 1.0 V for a 20 fC test charge through Cinj (20 fF).
+   * - inject
+     - input
+     - Test charge step on Cinj, from the trim logic.
+   * - rst
+     - input
+     - Preamplifier reset across Cf. It also bypasses the bias filters while high.
+   * - hold
+     - input
+     - Baseline switch of the comparator, high while the baseline cap tracks out.
+   * - sample
+     - input
+     - Signal switch of the comparator, high while the signal cap tracks out.
+   * - strobe
+     - input
+     - Enables the comparator's clock for one cycle of each trial.
+   * - clk
+     - input
+     - 1 MHz clock. The comparator evaluates on the rising edge inside the strobe.
+   * - trim0 to trim4
+     - input
+     - Pole-zero trim code. The bits weigh 1/8, 1/4, 1/2, 1 and 2 feedback units.
+   * - tsel0, tsel1
+     - input
+     - Time constant setting of R1 and Rsh, static.
+   * - gsel0, gsel1
+     - input
+     - Gain setting of Csh, static.
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V.
+   * - vss
+     - supply
+     - Ground.
+
+hold, sample, strobe, inject and trim0 to trim4 are driven by the trim logic, which reads
+comp. They move on falling edges of clk.
+
+Supplies and bias
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply (vdd)
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - Detector
+     - 2 pF with 1 nA of leakage, up to 10 nA (see the leakage range)
+   * - Clock
+     - 1 MHz
+   * - Test pulse level (vtp)
+     - 1.0 V
+   * - Power at tt, comparator clocked
+     - 0.75 mW (power row, whole sign-off run)
+
+The channel biases itself. A beta multiplier with a start-up circuit sets the currents, and
+unity-gain buffers drive the feedback gates (vgf, vgfn), the shaper's reference (vref), the
+trim return (vret) and the units' wells (vwell). No external reference is needed.
+
+At power-up rst must stay high until the bias has settled, which takes at most 9.37 us after
+the supply ramp at ss_cold (bias_startup row, whole sign-off run). Once rst falls, pa needs
+about 20 us to reach its level. In the channel bench rst falls at 0.2 us, the production
+pulses come at 25 and 33 us, and the trim logic leaves its own reset at 40 us.
+
+The detector must return to vdd and be decoupled to vdd at the chip. The input follows the
+supply through the input device, and vref and vcn are filtered onto caps to vdd for the same
+reason, so that the whole channel moves with vdd. A 1 mV step of vdd then puts at most 431 e
+into the channel at ss_hot, against the ENC limit of 450 e (supply_step row, whole sign-off
+run).
+
+Production settings
+-------------------
+
+tsel scales R1 and Rsh together, and so both time constants of the shaper. gsel scales Csh,
+and so the gain. Both are static pins, set once at test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Setting
+     - R1 and Rsh (tsel)
+     - Csh (gsel)
+   * - 0
+     - 0.88
+     - 0.85
+   * - 1
+     - 1.00
+     - 0.95
+   * - 2
+     - 1.13
+     - 1.05
+   * - 3
+     - 1.25
+     - 1.15
+
+The factors are 0.88 + 0.12 tsel0 + 0.25 tsel1 for R1 and Rsh, and 0.85 + 0.1 gsel0 + 0.2
+gsel1 for Csh. The nominal setting is tsel = 1 and gsel = 1.
+
+The tester applies two calibrated 10 fC pulses at the detector input, with the trim at code
+16. Cinj is not used for this, because it is a MIM cap like Csh and would hide the MIM's
+spread from the gain setting.
+
+- The first pulse, at tsel = 1 and gsel = 1, gives the peaking time. tsel is the setting
+  whose factor brings it nearest to 520 ns.
+- The second pulse, at the new tsel, gives the gain. gsel is the setting that brings it
+  nearest to 20 mV/fC.
+
+The second pulse is needed because tsel moves the gain by about 4%. The comparator's clock
+must stay off during these pulses, because each decision kicks about 30 mV into out for some
+100 ns, which the tester would read as the peak. At the four corners the pulse bench chose
+tsel and gsel of 1 and 1 at tt, 0 and 0 at ss_hot and ss_cold, and 3 and 3 at ff_cold (make
+plots).
+
+Power-up trim
+-------------
+
+After its reset the trim logic waits 60 cycles and then makes five trials of 24 cycles each,
+one for each bit from trim4 down, starting at code 16. A trial compares the shaper output just
+before a 20 fC test charge with the output 5 us after it. The bit under test is kept when the
+tail is positive, and the search ends after the fifth trial with done high and both switches
+open. done rose 164 us after the logic left its reset (channel bench at tt, make plots).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Falling edge
+     - Action
+   * - 1
+     - hold falls, the baseline is held.
+   * - 2
+     - inject rises, a 20 fC test charge enters the input.
+   * - 7
+     - sample falls exactly 5 us after inject, and strobe rises. The comparator evaluates on
+       the rising edge that follows.
+   * - 8
+     - The logic reads comp, keeps or clears the bit and sets the next one. strobe and
+       inject fall, and hold and sample rise unless the search has ended.
+   * - 9 to 23, 0
+     - Both caps track out while the tail of inject's fall settles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Signal
+     - Direction
+     - Meaning
+   * - hold, sample
+     - logic to comparator
+     - High while the baseline and signal caps track out.
+   * - strobe
+     - logic to comparator
+     - Enables the comparator's clock for one cycle of each trial.
+   * - inject
+     - logic to preamp
+     - A step on Cinj, 20 fC into the input.
+   * - trim[4:0]
+     - logic to pole_zero
+     - Steers the trim units' far ends to x (1) or vret (0).
+   * - done
+     - logic out
+     - The search has ended, and the switches stay open.
+
+.. figure:: trim_trials.png
+
+   The five trials at tt. Above, out and the two comparator caps. Below, the shaper's own
+   change from hold to sample against what the comparator holds, with the code of each
+   trial (channel bench at tt, make plots).
+
+In that run the search found code 14, 0.67 code from the balance that its own trials give,
+with no wrong decision. The comparator held the shaper's change to within 0.015 mV. Over the
+corners the search found codes 13 to 16 and over ten mismatch samples codes 8 to 21, and the
+tail at the found code stayed within 0.56% of the peak (whole sign-off run).
+
+.. figure:: code_sweep.png
+
+   Shaper output 5 us after the 20 fC test charge at every code, the quantity that each
+   trial compares (code_sweep bench at tt, make plots).
+
+One code moves that output by 0.41 mV at tt, and the sweep crosses zero at code 15.1 (make
+plots). The
+largest step lies 21% off the mean step at tt and 32% at ss_cold (sweep_step_spread row, whole
+sign-off run). Untrimmed, at code 0, the tail is 1.60 to 1.87% of the peak over the corners
+(untrimmed_undershoot row, whole sign-off run).
+
+Pulse response
+--------------
+
+.. figure:: pulse_corners.png
+
+   A 10 fC pulse at code 16 at each corner, after the production settings. The lower plot
+   magnifies the tail (pulse bench, make plots).
+
+Over the corners the gain is 18.3 to 21.5 mV/fC and the peaking time 503 to 546 ns, after
+the production settings (gain and peaking rows, whole sign-off run). The INL over 1 to 20 fC
+is 0.63% at tt, and up to 1.03% at ff_cold at the code that the search finds, which is open
+against the project's 1% (inl and inl_corners rows, whole sign-off run).
+
+Noise
+-----
+
+ENC is an estimate from .noise around the idle operating point, integrated from 1 kHz to
+100 MHz at the output and referred to the input by the gain of a 10 fC pulse. The comparator
+stays idle with both switches tracking, since ngspice has no periodic noise analysis. ENC is
+229 e rms at tt and 252 e rms at ss_hot with the 2 pF detector and 1 nA of leakage (enc row,
+whole sign-off run).
+
+.. figure:: noise_breakdown.png
+
+   Share of the output noise power by source at tt, an estimate from .noise (noise bench,
+   make plots).
+
+The shaper amplifier and Mf give the largest shares, 28% and 19%. The input device gives
+about 12%, and the leakage's shot noise about 10%.
+
+Leakage range
+-------------
+
+The channel is specified to 10 nA of detector leakage. We ran the whole channel at tt, trimmed
+by its own logic, at five leakages (``make leakage-range``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 22 26
+
+   * - Leakage
+     - Found code
+     - Wrong decisions
+     - Distance from balance
+     - Residual tail
+   * - 1 nA
+     - 14
+     - 0
+     - -0.67 code
+     - -0.06%
+   * - 3 nA
+     - 18
+     - 0
+     - -0.06 code
+     - -0.08%
+   * - 10 nA
+     - 22
+     - 0
+     - -0.31 code
+     - 0.07%
+   * - 30 nA
+     - 15
+     - 1
+     - -14 codes
+     - 0.15%
+   * - 100 nA
+     - 21
+     - 0
+     - 2.9 codes
+     - no pulse
+
+At 30 nA the shaper output rests at 0.45 V rather than 1.19 V. The production trim then takes
+another tsel, and the search makes a wrong decision and ends far from balance, although the
+tail is still small. At 100 nA out sits near ground and the channel gives no pulse.
+
+Model
+-----
+
+This section covers the real-number model of the channel, its parameters from block runs
+and its agreement with the transistors.
+
+Trim logic
+----------
+
+This section covers the trim search logic, its self-checking bench, its reset test and its
+implementation through the kit's standard-cell flow.
+
+Results
+-------
+
+.. include:: datasheet_rows.rst
