@@ -154,6 +154,11 @@ make layout           # the drawn core, build/layout/core.gds
 make channel-tight    # the channel at typical with reltol 1e-5, to compare the found code
 make leakage-range    # record: the channel at typical over 1 to 100 nA of detector leakage
 make crossings        # record: each block's shortest bench at the crossings of the ranges
+make model-parameters # the model's parameters at tt for the logic's testbench, from a fresh run
+make logic-bench      # the trim search around the model, every case
+make flow             # the trim search through the stock OpenROAD flow, build/flow
+make plots            # the datasheet's plots, from fresh runs
+make datasheet-rows   # the datasheet's table of rows, from the last whole sign-off run
 ```
 
 `.ci/run` installs what it needs, builds the logic and the layout, runs `make test` and then
@@ -167,10 +172,11 @@ are too long for CI; their results are given below with the run that made them.
 | ip/ | the blocks, hand-written SPICE |
 | benches/ | ngspice decks, one a bench, and their shared includes |
 | rtl/ | trim search and its co-simulation wrapper |
+| model/ | real-number SystemVerilog model of the channel, its bench script and block decks |
 | flow/ | configuration, constraints and script that take the trim search through the stock OpenROAD flow |
 | meas/ | Tcl measurement package and the post scripts that signoff runs after a deck |
 | layout/ | the core's Magic script and its plot script |
 | tests/ | known-answer tests of the measurement package, logic tests, planted faults |
 | signoff/ | the configurations, the locked limits and the open list |
 | records/ | the configuration of the crossings record |
-| doc/ | design review, design notes and the layout plot |
+| doc/ | datasheet, its plots and their scripts, design review and design notes |
