@@ -26,6 +26,7 @@ module trim_search_model_tb;
     int failures = 0;
     int cases = 0;
     int decisions [32];
+    int swept [32];                             // the sweep's own decisions
     real tails [32];
 
     always #(PERIOD / 2) clk = ~clk;
@@ -66,6 +67,8 @@ module trim_search_model_tb;
         repeat (6) @(negedge clk);
         for (int code = 0; code < 32; code++) begin
             own_inject = 1'b0;
+            own_hold = 1'b1;
+            own_sample = 1'b1;
             own_trim = 5'(code);
             repeat (17) @(negedge clk);
             own_hold = 1'b0;
@@ -82,6 +85,24 @@ module trim_search_model_tb;
         end
         own_inject = 1'b0;
         own_trim = 5'd16;
+        for (int code = 0; code < 32; code++)
+            swept[code] = decisions[code];
+
+        // The search's first trial, at code 16, follows no earlier test charge, so
+        // its reference is a trial after the same idle time.
+        repeat (80) @(negedge clk);
+        own_hold = 1'b0;
+        @(negedge clk) own_inject = 1'b1;
+        repeat (5) @(negedge clk);
+        own_sample = 1'b0;
+        own_strobe = 1'b1;
+        @(negedge clk);
+        own_strobe = 1'b0;
+        own_inject = 1'b0;
+        own_hold = 1'b1;
+        own_sample = 1'b1;
+        decisions[16] = comp;
+        repeat (40) @(negedge clk);
     endtask
 
     // The search keeps a bit while comp is high, so it should end at the
@@ -96,7 +117,7 @@ module trim_search_model_tb;
 
     function automatic int monotonic();
         for (int k = 1; k < 32; k++)
-            if (decisions[k] && !decisions[k - 1])
+            if (swept[k] && !swept[k - 1])
                 return 0;
         return 1;
     endfunction
