@@ -307,14 +307,103 @@ tail is still small. At 100 nA out sits near ground and the channel gives no pul
 Model
 -----
 
-This section covers the real-number model of the channel, its parameters from block runs
-and its agreement with the transistors.
+The channel has a real-number SystemVerilog model (model/) for the chip's own simulations. It
+runs in Icarus with a fixed step of 4 ns and takes its parameters from a file that the model
+bench writes from block runs at one corner. Each block of the IP is one module.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Module
+     - Equation
+     - Parameters, from
+   * - preamp_model
+     - Cf's charge q integrates the detector current and the test charge less Mf's own
+       current I_f(pa - pa0). pa follows pa0 + q (g0 + g1 q + g2 q^2) through one lag.
+     - I_f from a DC sweep of pa in the core; g0 to g2 from the core's response to 1 to 25 fC
+       with the summing node held; the lag from the 5 fC rise; the test charge from inject's
+       edges.
+   * - pole_zero_model
+     - The array's current into x is the code-0 table plus the table of each set bit, at
+       pa - pa0, through the units' own lag, plus pa's coupling into x.
+     - DC sweeps of pa at code 0 and with each bit alone; lag and coupling from a 100 kHz run.
+   * - shaper_model
+     - R1 and Cd form one section into the virtual ground, Rsh and Csh the other. out is the
+       DC transfer of the shaper at the current that the feedback carries.
+     - DC sweeps of a current into x and of y at every tsel, Csh from a 250 kHz run at every
+       gsel, Cd from a 1 MHz run of the core.
+   * - comparator_model
+     - comp = out at sample's fall less out at hold's fall, against the offset, on the clock
+       edge inside the strobe.
+     - the offset from the comparator bench's own ramp.
+
+The bench command `model` (model/model_bench.tcl) runs these decks through the sign-off's
+header and netlist at the corner and sample that it is run at, so the core is the extracted
+one. It reads nothing from an earlier run. It then takes tsel and gsel from the production trim
+on the transistors, runs the trim search (the same RTL) on the model, and prints the model's
+INL over 1 to 20 fC at the code found, its 10 fC and 20 fC peaks against the transistors' own
+at that code, and the baseline shift of a seeded 100 kHz Poisson train of 10 fC pulses. The
+baseline is sampled just before each pulse that follows 5 us with no pulse, so that it holds
+the far tails of all earlier pulses but not the main lobe of the last one.
+
+At tt the model's INL is 0.98% and its baseline shift 0.005% of the peak, and its search ends
+at code 12 (model bench at tt, run of 25d77e3). Its 10 fC peak lies 6.97% above the
+transistors' (21.18 against 19.80 mV/fC), outside the specification's 3%. The model's blocks
+agree with their own runs: the array's tables add up to the full code within 0.08% of their
+span, and Cf and Cd read 104.6 fF and 1.059 pF. The difference therefore lies in how the
+sections are joined, and it is open. The unit lag and the coupling into x (0.12 us and -3 fF)
+moved the error from 7.73% to 6.97%. Until it is closed, the model's amplitudes are high by
+about 7% and its found code about 2 codes below the transistors'.
+
+The logic's testbench runs on parameters taken at tt (model/channel_model_tt.par, made by
+`make model-parameters`).
 
 Trim logic
 ----------
 
-This section covers the trim search logic, its self-checking bench, its reset test and its
-implementation through the kit's standard-cell flow.
+The trim search (rtl/trim_search.sv) is the RTL that the channel bench runs in d_cosim. Three
+checks stand on it.
+
+- The self-checking testbench (tests/logic/trim_search_model_tb.sv, bench `logic`) runs the
+  whole search on the model. For each case it first sweeps every code on the search's own
+  schedule, takes the highest code that reads high as the reference, and then checks that the
+  search ends there, that done rises and that the sweep is monotonic. The cases place the
+  balance at codes 0, 1, 15, 30 and 31 and beyond both ends by scaling the fixed units, and
+  set offsets of three code steps of both signs.
+- The reset test (tests/logic/trim_search_reset_tb.sv, bench `reset`) asserts rst_n with comp
+  unknown and checks every output bit for x or z on every edge during and after reset.
+- The flow script (flow/flow.tcl, bench `flow`) takes the RTL through the stock OpenROAD flow on
+  sky130hd with the slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) libraries and a 5%
+  derate, and times the routed design at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Check
+     - Result
+     - Run
+   * - testbench cases and failures
+     - 10 cases, 1 failure
+     - logic bench, run of 25d77e3
+   * - unknown outputs after reset
+     - 0
+     - reset bench
+   * - route violations
+     - 0
+     - flow bench
+   * - worst setup and hold slack
+     - 247.8 ns and 0.24 ns (fast)
+     - flow bench
+
+The one failing case places the balance at code 15.5 and the search ends at 16, which is what
+its own decisions give. Its first trial, at code 16, follows no earlier test charge, while
+every later trial follows the fall of the previous one 17 us before. A trial after idle reads
+positive at code 16 where a later one reads negative, so the first decision can sit one code
+high. Both ends of the array and both offsets end at the reference code. The flow's hold slack
+of 0.24 ns at the fast corner is thin. The comparator's input delay in the constraints is
+250 ns after the rising edge, since its latch resolves an exact tie by about 200 ns.
 
 Results
 -------

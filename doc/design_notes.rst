@@ -293,3 +293,29 @@ code change, as in a 20-cycle trial. The 1/8 unit's middle node, with its 34 par
 devices, settles slowly, and the bench read up to 0.138 LSB at ss_hot against 0.1 LSB. The
 bench now reads at the next trial's hold and sample, 17 and 23 us after the change, and the
 largest change is 0.068 LSB (code_step bench at the four corners, extracted core).
+
+Model bench's sweeps on the extracted core
+------------------------------------------
+Every point of a DC sweep of the shaper took gmin stepping while the extracted core sat in the
+same deck, and the shaper's sweeps alone took 9 minutes of a 15-minute run at tt. The shaper's
+deck now leaves the core out, with half the points, and a run of the model bench takes about
+9 minutes. A mismatch sample then draws the shaper's and comparator's devices apart from the
+channel's, which the deck says.
+
+Model's peak above the transistors'
+-----------------------------------
+The first model gave a 10 fC peak 7.73% above the transistors' at tt (model bench). Its
+blocks each agree with their own runs, so the units' lag and pa's coupling into x were taken
+from a 100 kHz run of the array and Mf. They came to 0.12 us and -3 fF and moved the error to
+6.97%. The cause is still open. The next step is to run the shaper with the core's y and x
+joined, as in the channel, and to compare its current into x with the model's sections.
+
+Search's first trial
+--------------------
+The logic's testbench placed the balance at code 15.5, and the search ended at 16, as its
+own decisions gave. Every later trial follows the previous trial's inject fall 17 us before
+its hold, and that tail is still in the reading, but the first trial follows none. At code 16
+a trial after idle reads positive where a trial after a fall reads negative. The testbench's
+reference for code 16 is now a trial after idle, which the search's result matches, and the
+case still misses its wanted code. A dummy test charge in the wait before the first trial
+would give the first trial the same history as the rest.
