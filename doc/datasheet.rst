@@ -352,7 +352,8 @@ at code 12 (model bench at tt, run of 25d77e3). Its 10 fC peak lies 6.97% above 
 transistors' (21.18 against 19.80 mV/fC), outside the specification's 3%. The model's blocks
 agree with their own runs: the array's tables add up to the full code within 0.08% of their
 span, and Cf and Cd read 104.6 fF and 1.059 pF. The difference therefore lies in how the
-sections are joined, and it is open. The unit lag and the coupling into x (0.12 us and -3 fF)
+sections are joined, most likely at the summing node, which the model holds ideal while Cd
+loads it in the channel. It is open. The unit lag and the coupling into x (0.12 us and -3 fF)
 moved the error from 7.73% to 6.97%. Until it is closed, the model's amplitudes are high by
 about 7% and its found code about 2 codes below the transistors'.
 

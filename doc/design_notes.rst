@@ -307,8 +307,11 @@ Model's peak above the transistors'
 The first model gave a 10 fC peak 7.73% above the transistors' at tt (model bench). Its
 blocks each agree with their own runs, so the units' lag and pa's coupling into x were taken
 from a 100 kHz run of the array and Mf. They came to 0.12 us and -3 fF and moved the error to
-6.97%. The cause is still open. The next step is to run the shaper with the core's y and x
-joined, as in the channel, and to compare its current into x with the model's sections.
+6.97%. The cause is still open. The model holds x as an ideal virtual ground, and the shaper's
+deck loads x with Rsh and Csh alone. In the channel Cd's 1.06 pF also sits on x, so the loop's
+feedback factor is about a fifth of the deck's, and x follows out more closely at the pulse's
+frequencies. This has not been simulated yet. The next attempt takes the shaper amplifier's gain
+and bandwidth from its deck and gives the model's x node Cd, Csh and its own capacitance.
 
 Search's first trial
 --------------------
