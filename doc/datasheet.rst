@@ -348,8 +348,10 @@ baseline is sampled just before each pulse that follows 5 us with no pulse, so t
 the far tails of all earlier pulses but not the main lobe of the last one.
 
 At tt the model's INL is 0.98% and its baseline shift 0.005% of the peak, and its search ends
-at code 12 (model bench at tt, run of 25d77e3). Its 10 fC peak lies 6.97% above the
-transistors' (21.18 against 19.80 mV/fC), outside the specification's 3%. The model's blocks
+at code 12. Over the corners its INL is 0.66 to 0.98%, and 1.50% at ff_cold, where the
+transistors' own INL at the found code is 1.03%. The baseline shift stays within 0.048% (whole
+sign-off run on a clean clone of 25d77e3). Its 10 fC peak lies 6.15 to 6.97% above the
+transistors' (21.18 against 19.80 mV/fC at tt), outside the specification's 3%. The model's blocks
 agree with their own runs: the array's tables add up to the full code within 0.08% of their
 span, and Cf and Cd read 104.6 fF and 1.059 pF. The difference therefore lies in how the
 sections are joined, most likely at the summing node, which the model holds ideal while Cd

@@ -117,9 +117,9 @@ The project's own rows:
 | Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 18.6 to 22.3 mV/fC | 0.7 mV/fC |
 | Charge from a 1 mV supply step, every corner | 450 e | 431 e at ss_hot | 19 e, thin |
 | Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.5 to 5.6 us | open |
-| Model's INL over 1 to 20 fC, tt | 1 % | 0.98 % | 0.02 %, thin |
-| Model's 10 fC peak against the transistors', tt | -3 to 3 % | 6.97 % | open |
-| Model's baseline shift at 100 kHz, tt (stretch) | 2 % | 0.005 % | 2.0 % |
+| Model's INL over 1 to 20 fC, every corner | 1 % | 0.66 to 0.98 %, 1.50 % at ff_cold | open at ff_cold, 0.02 % thin at tt |
+| Model's 10 fC peak against the transistors', every corner | -3 to 3 % | 6.15 to 6.97 % | open |
+| Model's baseline shift at 100 kHz, every corner (stretch) | 2 % | 0.005 to 0.048 % | 1.95 % |
 | Logic testbench, failures in 10 cases | 0 | 1 (balance at 15.5, found 16) | open |
 | Reset test, unknown outputs | 0 | 0 | met |
 | Flow: route violations / worst setup / worst hold slack | 0 / 0 / 0 ns | 0 / 247.8 / 0.24 ns | 0.24 ns hold, thin |
