@@ -327,7 +327,11 @@ proc bench {} {
     set file [open [file join $root benches comparator.sp]]
     set text [read $file]
     close $file
-    set text [string map {".param span = 20m" ".param span = 8m" ".param decisions = 100" ".param decisions = 40"} $text]
+    set shorter [string map {".param span = 20m" ".param span = 8m" ".param decisions = 100" ".param decisions = 40"} $text]
+    if {[regexp -all {\.param (span = 8m|decisions = 40)} $shorter] != 2} {
+        error "model bench: benches/comparator.sp no longer has the span and decisions that the model's ramp shortens"
+    }
+    set text $shorter
     set file [open comparator_template.sp w]
     puts $file $text
     close $file
@@ -415,9 +419,6 @@ proc figures {} {
     simulate reference_pulse [list @tsel@ $tsel @gsel@ $gsel @code@ $code]
     set transistor_10 [amplitude reference_10.txt v(out) 2e-6]
     set transistor_20 [amplitude reference_20.txt v(out) 2e-6]
-
-    # The model's rest level against the operating point, at code 16
-    set rest [meas::number [lindex [regexp -inline -line {^train_baseline_v = (\S+)$} $log] 1] "the model's baseline"]
 
     return [list \
         inl_pct [dict get $fit inl_pct] \
