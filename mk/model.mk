@@ -22,6 +22,7 @@ logic-bench: tests/logic/trim_search_model_tb.sv $(MODEL_SOURCES) $(LOGIC_RTL) m
 	  > $(LOGIC_BENCH_BUILD)/trim_search_model.log; \
 	  status=$$?; grep -v '\$$finish called' $(LOGIC_BENCH_BUILD)/trim_search_model.log; exit $$status
 
-# A failing case is printed and judged by the logic_bench row, and stops no test run.
+# Every case must pass; the logic_bench row judges the same log in sign-off.
 test-logic-bench: logic-bench
 	grep -q '^cases = ' $(LOGIC_BENCH_BUILD)/trim_search_model.log
+	grep -qx 'failures = 0' $(LOGIC_BENCH_BUILD)/trim_search_model.log

@@ -28,6 +28,11 @@ module trim_search (
     localparam logic [4:0] SAMPLE_END_STEP = 5'd7;
     localparam logic [4:0] READ_STEP       = 5'd8;
 
+    // The waiting's test charge, on the same steps of a trial that ends where
+    // the first trial starts.
+    localparam logic [5:0] PRIME_RISE = WAIT_CYCLES - 6'(TRIAL_CYCLES) + 6'(INJECT_STEP);
+    localparam logic [5:0] PRIME_FALL = WAIT_CYCLES - 6'(TRIAL_CYCLES) + 6'(READ_STEP);
+
     typedef enum logic [1:0] {
         WAITING,
         SEARCHING,
@@ -61,6 +66,13 @@ module trim_search (
         end else begin
             case (phase)
                 WAITING: begin
+                    // One test charge a trial ahead of the first, with no
+                    // decision: every trial then follows the opposite tail of
+                    // an earlier fall of inject, the first one too.
+                    if (wait_count == PRIME_RISE)
+                        inject <= 1'b1;
+                    if (wait_count == PRIME_FALL)
+                        inject <= 1'b0;
                     if (wait_count == WAIT_CYCLES) begin
                         phase  <= SEARCHING;
                         step   <= 5'd0;

@@ -26,7 +26,6 @@ module trim_search_model_tb;
     int failures = 0;
     int cases = 0;
     int decisions [32];
-    int swept [32];                             // the sweep's own decisions
     real tails [32];
 
     always #(PERIOD / 2) clk = ~clk;
@@ -61,6 +60,8 @@ module trim_search_model_tb;
     // REFERENCE SWEEP
     // One trial at every code, on the search's own schedule: the code moves
     // and inject falls at each read, and the next hold comes 17 cycles later.
+    // A test charge ahead of the first trial stands for the one that the
+    // search sends in its wait.
     task automatic sweep();
         @(negedge clk) own_hold = 1'b0;
         @(negedge clk) own_inject = 1'b1;
@@ -85,23 +86,6 @@ module trim_search_model_tb;
         end
         own_inject = 1'b0;
         own_trim = 5'd16;
-        for (int code = 0; code < 32; code++)
-            swept[code] = decisions[code];
-
-        // The search's first trial, at code 16, follows no earlier test charge, so
-        // its reference is a trial after the same idle time.
-        repeat (80) @(negedge clk);
-        own_hold = 1'b0;
-        @(negedge clk) own_inject = 1'b1;
-        repeat (5) @(negedge clk);
-        own_sample = 1'b0;
-        own_strobe = 1'b1;
-        @(negedge clk);
-        own_strobe = 1'b0;
-        own_inject = 1'b0;
-        own_hold = 1'b1;
-        own_sample = 1'b1;
-        decisions[16] = comp;
         repeat (40) @(negedge clk);
     endtask
 
@@ -117,7 +101,7 @@ module trim_search_model_tb;
 
     function automatic int monotonic();
         for (int k = 1; k < 32; k++)
-            if (swept[k] && !swept[k - 1])
+            if (decisions[k] && !decisions[k - 1])
                 return 0;
         return 1;
     endfunction
