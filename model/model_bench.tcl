@@ -144,6 +144,52 @@ proc quadratic_fit {xs ys} {
     return $c
 }
 
+# A lag tau on a current change, fitted to the charge that a step passes within 1 us,
+# less a charge at the edge (the coupling): Q(t) = change (t - tau (1 - exp(-t / tau))) + charge
+proc lag_fit {time current start change} {
+    set indices [meas::window $time [expr {$start - 0.5e-6}] $start "the current before the step"]
+    set base [meas::window_mean $time $current $indices]
+    set charge 0.0
+    set previous_t {}
+    set samples {}
+    foreach t $time i $current {
+        if {$t < $start} continue
+        if {$t > $start + 1e-6} break
+        if {$previous_t ne {}} {
+            set charge [expr {$charge + 0.5 * ($i + $previous_i - 2 * $base) * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_i $i
+        if {$t >= $start + 20e-9} {
+            lappend samples [expr {$t - $start}] $charge
+        }
+    }
+    if {[llength $samples] < 100} {
+        error "model bench: too few points after the step of pa"
+    }
+    set best {}
+    for {set k 5} {$k <= 500} {incr k} {
+        set tau [expr {$k * 1e-9}]
+        set offset 0.0
+        foreach {t q} $samples {
+            set offset [expr {$offset + $q - $change * ($t - $tau * (1.0 - exp(-$t / $tau)))}]
+        }
+        set offset [expr {$offset / ([llength $samples] / 2)}]
+        set residual 0.0
+        foreach {t q} $samples {
+            set residual [expr {$residual + ($q - $offset - $change * ($t - $tau * (1.0 - exp(-$t / $tau)))) ** 2}]
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set best [list $residual $tau $offset]
+        }
+    }
+    lassign $best residual tau offset
+    if {$tau <= 5e-9 || $tau >= 500e-9} {
+        error "model bench: the lag after the step of pa lies at an end of the fitted range"
+    }
+    return [list $tau $offset]
+}
+
 proc bench {} {
     global vdd swing_low swing_step swing_count current_low current_step current_count root model_dir
     set parameters [dict create]
@@ -159,8 +205,10 @@ proc bench {} {
     # FEEDBACK UNIT AND ARRAY
     set pa_low [expr {$pa0 + $swing_low}]
     set pa_high [expr {$pa0 + $swing_low + ($swing_count - 1) * $swing_step}]
+    set pa_step 0.02
     simulate core_dc [list @in0@ $in0 @pa0@ $pa0 @x0@ $x0 @vdd@ $vdd \
-        @pa_low@ $pa_low @pa_high@ [expr {$pa_high + 0.1 * $swing_step}] @pa_step@ $swing_step]
+        @pa_low@ $pa_low @pa_high@ [expr {$pa_high + 0.1 * $swing_step}] @pa_step@ $swing_step \
+        @pa_stepped@ [expr {$pa0 + $pa_step}]]
     set sweep [column core_dc_fixed.txt v-sweep]
     set feedback [on_grid $sweep [column core_dc_fixed.txt i(vin)] $pa_low $swing_step $swing_count "the feedback sweep"]
     set rest [interpolate $pa0 $pa_low $swing_step $feedback]
@@ -201,23 +249,23 @@ proc bench {} {
     set cd [expr {abs([dict get $ac cd]) / $omega}]
     set cf [expr {abs([dict get $ac cf]) / $omega}]
     dict set parameters pole_zero_cd $cd
+    # y also carries R1's, the wiring's and Cd's bottom plate's capacitance to ground
+    dict set parameters shaper_y_capacitance [expr {abs([dict get $ac cy]) / $omega}]
 
-    # Lag of the units: their channel is a distributed RC, so at 100 kHz each passes
-    # G / (1 + j w tau) of its DC conductance G, beside the coupling of pa into x.
-    set omega [expr {2 * acos(-1) * 100e3}]
+    # Lag of the units and of Mf, from their charge after pa's step
     set zero [expr {int(round(-$swing_low / $swing_step))}]
     set array_table {}
     foreach a $fixed b [dict get $parameters table:pole_zero_bit4] {
         lappend array_table [expr {$a + $b}]
     }
-    set slope [expr {([lindex $array_table $zero+1] - [lindex $array_table $zero-1]) / (2 * $swing_step)}]
-    set real_part [dict get $ac array_re]
-    set tau [expr {sqrt(max($slope / $real_part - 1.0, 0.0)) / $omega}]
-    set lagged [expr {$slope / (1.0 + ($omega * $tau) ** 2)}]
+    set step_time [column core_step.txt time]
+    set array_change [expr {[interpolate $pa_step $swing_low $swing_step $array_table] - [lindex $array_table $zero]}]
+    lassign [lag_fit $step_time [column core_step.txt i(vx)] 1e-6 $array_change] tau charge
     dict set parameters pole_zero_tau $tau
-    dict set parameters pole_zero_coupling [expr {([dict get $ac array_im] + $lagged * $omega * $tau) / $omega}]
-    set slope [expr {([lindex $feedback $zero+1] - [lindex $feedback $zero-1]) / (2 * $swing_step)}]
-    dict set parameters preamp_feedback_tau [expr {sqrt(max($slope / [dict get $ac feedback_re] - 1.0, 0.0)) / $omega}]
+    dict set parameters pole_zero_coupling [expr {$charge / $pa_step}]
+    set feedback_change [expr {[interpolate $pa_step $swing_low $swing_step $feedback] - [lindex $feedback $zero]}]
+    lassign [lag_fit $step_time [column core_step.txt i(vin)] 1e-6 $feedback_change] tau charge
+    dict set parameters preamp_feedback_tau $tau
 
     # PREAMPLIFIER
     set charges {1 5 10 15 20 25}
@@ -241,41 +289,37 @@ proc bench {} {
     set pa [column preamp.txt v(pa)]
     set feedback_table [dict get $parameters table:preamp_feedback]
 
-    # Step and the charge that Mf returned by the reading time
-    proc step_at {time pa start reading pa0 feedback_table} {
+    # Step and the charge that Mf returned by the reading time, through Mf's lag as the
+    # model has it
+    proc step_at {time pa start reading pa0 feedback_table feedback_tau} {
         global swing_low swing_step
         set indices [meas::window $time [expr {$start - 1e-6}] $start baseline]
         set base [meas::window_mean $time $pa $indices]
         set returned 0.0
+        set lagged 0.0
         set previous_t {}
         foreach t $time v $pa {
-            if {$t < $start || $t > $start + $reading} continue
+            if {$t < $start} continue
+            if {$t > $start + $reading} break
             set i [interpolate [expr {$v - $pa0}] $swing_low $swing_step $feedback_table]
             if {$previous_t ne {}} {
-                set returned [expr {$returned + 0.5 * ($i + $previous_i) * ($t - $previous_t)}]
+                set dt [expr {$t - $previous_t}]
+                set lagged [expr {$lagged + (1.0 - exp(-$dt / $feedback_tau)) * ($i - $lagged)}]
+                set returned [expr {$returned + $lagged * $dt}]
             }
             set previous_t $t
-            set previous_i $i
         }
         set step [expr {[meas::value_at $time $pa [expr {$start + $reading}]] - $base}]
         return [list $base $step $returned]
     }
+    set feedback_tau [expr {max([dict get $parameters preamp_feedback_tau], 1e-12)}]
 
-    # Rise from the 5 fC pulse: half its step is reached ln 2 lags after the charge's middle
-    set start [lindex $times 1]
-    lassign [step_at $time $pa $start 500e-9 $pa0 $feedback_table] base step returned
-    set half [lindex [meas::crossings $time $pa [expr {$base + 0.5 * $step}] rise] 0]
-    set tau [expr {($half - $start - 6e-9) / log(2)}]
-    if {!($tau > 0.0)} {
-        error "model bench: no rise time from the 5 fC pulse"
-    }
-    dict set parameters preamp_tau_rise $tau
-    set reading [expr {max(10 * $tau, 200e-9)}]
-
+    # Gain, once the slow part of the settling is over
+    set reading 1e-6
     set nets {}
     set gains {}
     foreach t $times q $charges {
-        lassign [step_at $time $pa $t $reading $pa0 $feedback_table] base step returned
+        lassign [step_at $time $pa $t $reading $pa0 $feedback_table $feedback_tau] base step returned
         set net [expr {$q * 1e-15 - $returned}]
         lappend nets $net
         lappend gains [expr {$step / $net}]
@@ -284,8 +328,37 @@ proc bench {} {
     dict set parameters preamp_gain0 $g0
     dict set parameters preamp_gain1 $g1
     dict set parameters preamp_gain2 $g2
+
+    # Slow part of the settling, from the 5 fC pulse: after the fast rise, pa falls short
+    # of its final gain times the net charge by k exp(-t / tau_slow).
+    set start [lindex $times 1]
+    set final [lindex $gains 1]
+    set shortfalls {}
+    foreach early {100e-9 300e-9} {
+        lassign [step_at $time $pa $start $early $pa0 $feedback_table $feedback_tau] base step returned
+        lappend shortfalls [expr {1.0 - $step / ($final * (5e-15 - $returned))}]
+    }
+    lassign $shortfalls early_shortfall late_shortfall
+    if {!($early_shortfall > $late_shortfall && $late_shortfall > 0.0)} {
+        error "model bench: pa's settling after the 5 fC pulse is not one slow lag\
+            (shortfall [format %.4f $early_shortfall] at 100 ns, [format %.4f $late_shortfall] at 300 ns)"
+    }
+    set slow_tau [expr {200e-9 / log($early_shortfall / $late_shortfall)}]
+    set slow_fraction [expr {$early_shortfall * exp(100e-9 / $slow_tau)}]
+    dict set parameters preamp_slow_tau $slow_tau
+    dict set parameters preamp_slow_fraction $slow_fraction
+
+    # Fast rise: the fast part reaches half of its share ln 2 lags after the charge's middle
+    lassign [step_at $time $pa $start $reading $pa0 $feedback_table $feedback_tau] base step returned
+    set level [expr {$base + 0.5 * (1.0 - $slow_fraction) * $step}]
+    set half [lindex [meas::crossings $time $pa $level rise] 0]
+    set tau [expr {($half - $start - 6e-9) / log(2)}]
+    if {!($tau > 0.0)} {
+        error "model bench: no rise time from the 5 fC pulse"
+    }
+    dict set parameters preamp_tau_rise $tau
     foreach edge {rise fall} start [list $inject_rise $inject_fall] {
-        lassign [step_at $time $pa $start $reading $pa0 $feedback_table] base step returned
+        lassign [step_at $time $pa $start $reading $pa0 $feedback_table $feedback_tau] base step returned
         # Invert the charge's transfer by Newton's method
         set q [expr {$step / $g0}]
         for {set k 0} {$k < 20} {incr k} {
@@ -433,6 +506,9 @@ proc figures {} {
         cf_ff [expr {$cf * 1e15}] \
         cd_ff [expr {[dict get $parameters pole_zero_cd] * 1e15}] \
         tau_rise_ns [expr {[dict get $parameters preamp_tau_rise] * 1e9}] \
+        slow_lag_ns [expr {[dict get $parameters preamp_slow_tau] * 1e9}] \
+        slow_fraction [dict get $parameters preamp_slow_fraction] \
+        cy_ff [expr {[dict get $parameters shaper_y_capacitance] * 1e15}] \
         unit_lag_us [expr {[dict get $parameters pole_zero_tau] * 1e6}] \
         feedback_lag_us [expr {[dict get $parameters preamp_feedback_tau] * 1e6}] \
         coupling_ff [expr {[dict get $parameters pole_zero_coupling] * 1e15}] \

@@ -12,6 +12,13 @@ package channel_model_parameters;
         return name;
     endfunction
 
+    function automatic int open_file();
+        int fd = $fopen(file_name(), "r");
+        if (fd == 0)
+            $fatal(1, "channel model: cannot open the parameter file %s", file_name());
+        return fd;
+    endfunction
+
     // One "name value" line for each scalar, in SI units
     function automatic real scalar(input string name);
         int    fd;
@@ -21,9 +28,7 @@ package channel_model_parameters;
         real   value;
         string file = file_name();
 
-        fd = $fopen(file, "r");
-        if (fd == 0)
-            $fatal(1, "channel model: cannot open the parameter file %s", file);
+        fd = open_file();
         while ($fgets(line, fd)) begin
             count = $sscanf(line, "%s %g", key, value);
             if (count == 2 && key == name) begin
@@ -46,9 +51,7 @@ package channel_model_parameters;
         real   value;
         string file = file_name();
 
-        fd = $fopen(file, "r");
-        if (fd == 0)
-            $fatal(1, "channel model: cannot open the parameter file %s", file);
+        fd = open_file();
         while ($fgets(line, fd)) begin
             count = $sscanf(line, "table %s %g %g %d", key, start, step, size);
             if (count == 4 && key == name) begin

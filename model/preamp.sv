@@ -26,6 +26,10 @@ module preamp_model #(
     real feedback_factor;
     real returned = 0.0;                        // A, what Mf returns, lagged
     real rise_factor;
+    real slow_fraction;                         // share of pa's step that settles slowly
+    real slow_factor;
+    real fast = 0.0;                            // V, the two parts of the swing, each at full share
+    real slow = 0.0;
     real test_charge = 0.0;                     // C, from inject's last edge, taken at the next update
 
     initial begin
@@ -39,6 +43,8 @@ module preamp_model #(
         read_table("preamp_feedback", feedback_start, feedback_step, feedback);
         feedback_tau     = scalar("preamp_feedback_tau");
         rise_factor = 1.0 - $exp(-STEP / tau_rise);
+        slow_fraction = scalar("preamp_slow_fraction");
+        slow_factor = 1.0 - $exp(-STEP / scalar("preamp_slow_tau"));
         feedback_factor = feedback_tau > 0.0 ? 1.0 - $exp(-STEP / feedback_tau) : 1.0;
         pa = pa_rest;
     end
@@ -66,7 +72,8 @@ module preamp_model #(
     // CHARGE AND OUTPUT
     // Cf integrates the signal less what Mf returns at the present swing. The
     // amplifier's finite gain, which falls as pa nears the supply, is the
-    // charge-dependent 1/Cf, and its bandwidth is one lag.
+    // charge-dependent 1/Cf. Most of the step follows within one fast lag, and
+    // the rest within a slow one, as the amplifier's inner nodes settle.
     always @(posedge step) begin
         real swing;
         real target;
@@ -75,7 +82,9 @@ module preamp_model #(
         charge = charge + test_charge + STEP * (detector_current - returned);
         test_charge = 0.0;
         target = charge * (gain[0] + charge * (gain[1] + charge * gain[2]));
-        pa <= pa + rise_factor * (pa_rest + target - pa);
+        fast = fast + rise_factor * (target - fast);
+        slow = slow + slow_factor * (target - slow);
+        pa <= pa_rest + (1.0 - slow_fraction) * fast + slow_fraction * slow;
     end
 
 endmodule

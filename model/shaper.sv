@@ -17,6 +17,7 @@ module shaper_model #(
 
     real pa_rest;
     real cd;
+    real cy;                                    // F, all of y's capacitance, Cd's among it
     real r1 [4];                                // by tsel
     real rsh [4];                               // by tsel
     real csh [4];                               // by gsel
@@ -30,6 +31,7 @@ module shaper_model #(
         string name;
         pa_rest = scalar("preamp_pa_rest");
         cd      = scalar("pole_zero_cd");
+        cy      = scalar("shaper_y_capacitance");
         for (int k = 0; k < 4; k++) begin
             r1[k]  = scalar($sformatf("shaper_r1_tsel%0d", k));
             rsh[k] = scalar($sformatf("shaper_rsh_tsel%0d", k));
@@ -66,7 +68,8 @@ module shaper_model #(
 
     // NETWORK
     // The summing node stays at vref, so R1 Cd and Rsh Csh are two separate
-    // first-order sections. The amplifier's own nonlinearity, and Rsh's, are
+    // first-order sections. Of R1's current, Cd's share of y's capacitance
+    // reaches the summing node. The amplifier's own nonlinearity, and Rsh's, are
     // read from the DC transfer at the current that the feedback carries.
     always @(posedge step) begin
         int  t;
@@ -75,8 +78,8 @@ module shaper_model #(
         t = $isunknown(tsel) ? 1 : tsel;
         g = $isunknown(gsel) ? 1 : gsel;
         r1_current = (pa - y) / r1[t];
-        y    = y + STEP * r1_current / cd;
-        drop = drop + STEP * (r1_current + array_current - drop / rsh[t]) / csh[g];
+        y    = y + STEP * r1_current / cy;
+        drop = drop + STEP * (r1_current * cd / cy + array_current - drop / rsh[t]) / csh[g];
         out <= transfer(t, drop / rsh[t]);
     end
 
