@@ -296,29 +296,68 @@ largest change is 0.068 LSB (code_step bench at the four corners, extracted core
 
 Model bench's sweeps on the extracted core
 ------------------------------------------
-Every point of a DC sweep of the shaper took gmin stepping while the extracted core sat in the
-same deck, and the shaper's sweeps alone took 9 minutes of a 15-minute run at tt. The shaper's
-deck now leaves the core out, with half the points, and a run of the model bench takes about
-9 minutes. A mismatch sample then draws the shaper's and comparator's devices apart from the
-channel's, which the deck says.
+Every point of the model decks' DC sweeps ran dynamic gmin stepping, about 600 Newton
+iterations a point, and the shaper's sweeps alone took 9 minutes of a 15-minute run at tt. The
+shaper's deck was first cut down to leave the core out, which brought a run to about 9 minutes
+but drew the shaper's mismatch apart from the channel's. The core was not the cause. Under the
+HSPICE compatibility that the start-up file selects, ngspice solves every point of a DC sweep
+afresh from default device voltages, and from there plain Newton fails in the bias block's
+level replica loop. A deck holding only the bias block took 453 iterations a point with that
+mode and 2 without it. The mode also changes the circuit slightly (vbn 0.98201 against
+0.98256 V), so the run keeps it and the decks leave it only around their sweeps. ngspice reads
+the mode again whenever a deck is sourced, while the circuit keeps the models that it was read
+with, so an empty deck is sourced and dropped before and after the sweeps. Each point then
+starts from the one before. It stops once an update falls below reltol, which at 1e-3 left vgf
+and vret about 10 uV short, so the sweeps run at 1e-6. The tables agree with the slow runs to
+within 1e-6 of their span, and a run of the model bench takes 2 min 19 s at tt in place of
+9 min (model bench at tt, printed figures unchanged).
 
 Model's peak above the transistors'
 -----------------------------------
 The first model gave a 10 fC peak 7.73% above the transistors' at tt (model bench). Its
 blocks each agree with their own runs, so the units' lag and pa's coupling into x were taken
 from a 100 kHz run of the array and Mf. They came to 0.12 us and -3 fF and moved the error to
-6.97%. The cause is still open. The model holds x as an ideal virtual ground, and the shaper's
-deck loads x with Rsh and Csh alone. In the channel Cd's 1.06 pF also sits on x, so the loop's
-feedback factor is about a fifth of the deck's, and x follows out more closely at the pulse's
-frequencies. This has not been simulated yet. The next attempt takes the shaper amplifier's gain
-and bandwidth from its deck and gives the model's x node Cd, Csh and its own capacitance.
+6.97%. The next guess was the summing node: the shaper's deck loads x with Rsh and Csh alone,
+while Cd also sits on x in the channel. A 1.1 pF load on x in that deck moved its Csh by 0.3%
+only (the amplifier's bandwidth is near 100 MHz), so that was not the cause.
+
+The cause came out of the transistors' own waveforms of pa, y and x at 10 fC, set beside the
+model's at the same code. Three parts were off:
+
+- pa: the model's pa rose to 90.3 mV within 80 ns, the transistors' to 73 mV within 30 ns
+  and then to 85.6 mV at 190 ns. About a tenth of the preamplifier's step settles with a lag
+  near 190 ns, and the old fit, which read the gain at 200 ns with Mf's return taken without
+  its lag, put all of it in the fast rise.
+- y: the transistors' R1 section has a time constant of 288 ns, the model's 259 ns. y also
+  carries about 100 fF to ground (R1's own capacitance, the wiring and Cd's bottom plate),
+  which slows y and keeps part of R1's current out of x.
+- the units: driven by the transistors' own y and x, the model's feedback still read 2.6%
+  high, and its array current was ahead of the transistors'. A unit is a distributed RC line,
+  whose phase grows faster than one lag's above 100 kHz; at 1 MHz, where the pulse rises, its
+  lag is 0.16 us, not 0.12 us.
+
+The model now has a slow part of pa's settling, fitted from the 5 fC pulse after 100 ns and
+with the gain read at 1 us, and y's whole capacitance from a 1 MHz run with R1 on y. With the
+lags of the units and Mf taken from 1 MHz, the error at tt went to 2.22% at 10 fC and 2.43% at
+20 fC, 1.04 to 1.27% at the other corners, and the model's own INL at tt from 0.98% to 0.57%
+(model bench). Over five mismatch samples at tt it spread from 1.50 to 3.50%, two of them
+outside 3%, and the samples' unit lags ran from 0.13 to 0.18 us with couplings of -2 to +5 fF:
+one frequency splits the lag from the coupling poorly.
+
+The lags are now fitted to the charge that the units and Mf pass within 1 us of a 20 mV step
+of pa, which is what the shaped pulse sees. One lag gave 0.154 us at tt and an error of 2.47%,
+and -0.46 to 3.06% over the five samples (model bench at tt). Two equal lags fitted the step
+three times closer, but gave 2.63% at tt and 3.38% in the first sample, and were not kept. The
+shaper deck leaves the core out, so a sample draws the shaper's devices apart from the
+channel's. That is the likely cause of the samples' spread, and it has not been tested yet.
 
 Search's first trial
 --------------------
 The logic's testbench placed the balance at code 15.5, and the search ended at 16, as its
 own decisions gave. Every later trial follows the previous trial's inject fall 17 us before
-its hold, and that tail is still in the reading, but the first trial follows none. At code 16
-a trial after idle reads positive where a trial after a fall reads negative. The testbench's
-reference for code 16 is now a trial after idle, which the search's result matches, and the
-case still misses its wanted code. A dummy test charge in the wait before the first trial
-would give the first trial the same history as the rest.
+its hold, and that tail is still in the reading, but the first trial followed none. At code 16
+a trial after idle read positive where a trial after a fall read negative. The search now
+sends one test charge in its wait, on the steps of a trial that ends where the first trial
+starts, with no decision. Every trial then has the same history, the testbench's reference
+sweep needs no trial after idle, and all ten cases end at their wanted code (logic bench).
+The channel bench at tt still finds code 14 with no wrong decision.

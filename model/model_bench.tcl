@@ -371,7 +371,7 @@ proc bench {} {
 
     # SHAPER
     set i_high [expr {$current_low + ($current_count - 1) * $current_step}]
-    simulate shaper [list @pa0@ $pa0 @vdd@ $vdd \
+    simulate shaper [list @in0@ $in0 @pa0@ $pa0 @x0@ $x0 @vdd@ $vdd \
         @i_low@ $current_low @i_high@ [expr {$i_high + 0.1 * $current_step}] @i_step@ $current_step \
         @y_low@ [expr {$pa0 - 0.2}] @y_high@ [expr {$pa0 + 0.2001}] @y_step@ 0.01]
     set ac [read_pairs shaper_ac.txt]

@@ -22,45 +22,21 @@ VX x 0 @x0@
 set wr_singlescale
 set wr_vecnames
 
-* BIAS START
-* The start-up file's HSPICE compatibility makes ngspice solve every point of a DC sweep
-* afresh from its default device voltages, from which Newton fails in the bias block's loops,
-* and dynamic gmin stepping then took about 600 iterations a point. Every bias device is
-* therefore started at its own operating point. The start seeds only the first iteration of a
-* point, so each point still converges to its own solution.
-op
-foreach device xmn1 xmn2 xms2 xms3 xmb1 xmb2 xmb3 xmb4 xmb5 xmls xmlc xmb8 xmb9 xmb7 xg.xrin
-+ xg.xrn1 xg.xrn2 xg.xrn3 xg.xrn4 xg.xsnn xg.xrp1 xg.xrp2 xg.xrp3 xg.xrp4 xg.xspn xfc.xrin
-+ xfc.xsn xfs.xrin xfs.xsn xbr.xmt xfr.xrin xfr.xsn xbt.xmt xbw.xmt xbg.xm3 xbg.xm4 xbn.xm3
-+ xbn.xm4
-  let vds = @m.xb.{$device}.msky130_fd_pr__nfet_01v8[vds]
-  let vgs = @m.xb.{$device}.msky130_fd_pr__nfet_01v8[vgs]
-  let vbs = @m.xb.{$device}.msky130_fd_pr__nfet_01v8[vbs]
-  alter @m.xb.{$device}.msky130_fd_pr__nfet_01v8[ic] = [ $&vds $&vgs $&vbs ]
-end
-foreach device xbr.xm1 xbr.xm2 xbt.xm1 xbt.xm2 xbw.xm1 xbw.xm2
-  let vds = @m.xb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
-  let vgs = @m.xb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs]
-  let vbs = @m.xb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vbs]
-  alter @m.xb.{$device}.msky130_fd_pr__nfet_01v8_lvt[ic] = [ $&vds $&vgs $&vbs ]
-end
-foreach device xmp1 xmp2 xms1 xmp3 xmp4 xmp5 xmp6 xmlp xmp7 xg.xrip xfc.xrip xfs.xrip xfr.xrip
-+ xbg.xmt xbn.xmt
-  let vds = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8[vds]
-  let vgs = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8[vgs]
-  let vbs = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8[vbs]
-  alter @m.xb.{$device}.msky130_fd_pr__pfet_01v8[ic] = [ $&vds $&vgs $&vbs ]
-end
-foreach device xml xmlw xmr1 xmr2 xmr3 xmr4 xg.xsnp xg.xspp xfc.xr1 xfc.xr2 xfc.xr3 xfc.xr4
-+ xfc.xr5 xfc.xr6 xfc.xr7 xfc.xr8 xfc.xsp xfs.xr1 xfs.xr2 xfs.xr3 xfs.xr4 xfs.xr5 xfs.xr6
-+ xfs.xr7 xfs.xr8 xfs.xsp xbr.xm3 xbr.xm4 xfr.xr1 xfr.xr2 xfr.xr3 xfr.xr4 xfr.xr5 xfr.xr6
-+ xfr.xr7 xfr.xr8 xfr.xsp xbt.xm3 xbt.xm4 xbw.xm3 xbw.xm4 xbg.xm1 xbg.xm2 xbn.xm1 xbn.xm2
-  let vds = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let vgs = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]
-  let vbs = -@m.xb.{$device}.msky130_fd_pr__pfet_01v8_lvt[vbs]
-  alter @m.xb.{$device}.msky130_fd_pr__pfet_01v8_lvt[ic] = [ $&vds $&vgs $&vbs ]
-end
-setplot const
+* CONTINUATION
+* Under the HSPICE compatibility that the start-up file selects, ngspice solves every point of
+* a DC sweep afresh, and plain Newton fails there in the bias block's loops, so dynamic gmin
+* stepping took about 600 iterations a point. ngspice reads the compatibility again whenever a
+* deck is sourced, while the circuit keeps the models that it was read with. An empty deck is
+* therefore sourced and dropped around the sweeps, and each point starts from the one before.
+* Such a point stops once an update falls below reltol, which at the default 1e-3 left vret and
+* vgf about 10 uV short of their solution, so the sweeps run at 1e-6.
+echo "* plain compatibility" > compatibility.cir
+echo ".end" >> compatibility.cir
+set compatibility = $ngbehavior
+unset ngbehavior
+source compatibility.cir
+remcirc
+option reltol=1e-6
 
 alter vt0 dc = 0
 alter vt1 dc = 0
@@ -94,6 +70,12 @@ alter vt2 dc = @vdd@
 alter vt3 dc = @vdd@
 dc vpa @pa_low@ @pa_high@ @pa_step@
 wrdata core_dc_all.txt i(vx)
+
+* BACK TO THE RUN'S SETTINGS
+option reltol=1e-3
+set ngbehavior = $compatibility
+source compatibility.cir
+remcirc
 
 * CAPACITORS AT 1 MHZ
 alter vt0 dc = 0
