@@ -160,10 +160,14 @@ Power-up trim
 -------------
 
 After its reset the trim logic waits 60 cycles and then makes five trials of 24 cycles each,
-one for each bit from trim4 down, starting at code 16. A trial compares the shaper output just
-before a 20 fC test charge with the output 5 us after it. The bit under test is kept when the
-tail is positive, and the search ends after the fifth trial with done high and both switches
-open. done rose 164 us after the logic left its reset (channel bench at tt, make plots).
+one for each bit from trim4 down, starting at code 16. One test charge is sent in the wait, on
+the steps of a trial that ends where the first one starts, and no decision is taken on it. The
+first trial then follows the opposite tail of an earlier fall of inject, as every later one
+does.
+
+A trial compares the shaper output just before a 20 fC test charge with the output 5 us after
+it. The bit under test is kept when the tail is positive, and the search ends after the fifth
+trial with done high and both switches open. done rose 164 us after the logic left its reset (channel bench at tt, make plots).
 
 .. list-table::
    :header-rows: 1
@@ -320,19 +324,22 @@ bench writes from block runs at one corner. Each block of the IP is one module.
      - Parameters, from
    * - preamp_model
      - Cf's charge q integrates the detector current and the test charge less Mf's own
-       current I_f(pa - pa0). pa follows pa0 + q (g0 + g1 q + g2 q^2) through one lag.
-     - I_f from a DC sweep of pa in the core; g0 to g2 from the core's response to 1 to 25 fC
-       with the summing node held; the lag from the 5 fC rise; the test charge from inject's
-       edges.
+       current I_f(pa - pa0), lagged. pa follows pa0 + q (g0 + g1 q + g2 q^2) through a fast
+       lag, and a tenth of it through a slow one near 200 ns.
+     - I_f from a DC sweep of pa in the core and its lag from a step of pa; g0 to g2 from the
+       core's response to 1 to 25 fC with the summing node held, read 1 us after each charge;
+       both lags and the slow share from the 5 fC pulse; the test charge from inject's edges.
    * - pole_zero_model
      - The array's current into x is the code-0 table plus the table of each set bit, at
        pa - pa0, through the units' own lag, plus pa's coupling into x.
-     - DC sweeps of pa at code 0 and with each bit alone; lag and coupling from a 100 kHz run.
+     - DC sweeps of pa at code 0 and with each bit alone; lag and coupling fitted to the
+       charge that the units pass within 1 us of a 20 mV step of pa.
    * - shaper_model
-     - R1 and Cd form one section into the virtual ground, Rsh and Csh the other. out is the
-       DC transfer of the shaper at the current that the feedback carries.
+     - R1 charges all of y's capacitance, and Cd's share of its current reaches the virtual
+       ground. Rsh and Csh form the other section, and out is the DC transfer of the shaper at
+       the current that the feedback carries.
      - DC sweeps of a current into x and of y at every tsel, Csh from a 250 kHz run at every
-       gsel, Cd from a 1 MHz run of the core.
+       gsel, Cd and y's capacitance from a 1 MHz run of the core with R1 on y.
    * - comparator_model
      - comp = out at sample's fall less out at hold's fall, against the offset, on the clock
        edge inside the strobe.
@@ -347,17 +354,17 @@ at that code, and the baseline shift of a seeded 100 kHz Poisson train of 10 fC 
 baseline is sampled just before each pulse that follows 5 us with no pulse, so that it holds
 the far tails of all earlier pulses but not the main lobe of the last one.
 
-At tt the model's INL is 0.98% and its baseline shift 0.005% of the peak, and its search ends
-at code 12. Over the corners its INL is 0.66 to 0.98%, and 1.50% at ff_cold, where the
-transistors' own INL at the found code is 1.03%. The baseline shift stays within 0.048% (whole
-sign-off run on a clean clone of 25d77e3). Its 10 fC peak lies 6.15 to 6.97% above the
-transistors' (21.18 against 19.80 mV/fC at tt), outside the specification's 3%. The model's blocks
-agree with their own runs: the array's tables add up to the full code within 0.08% of their
-span, and Cf and Cd read 104.6 fF and 1.059 pF. The difference therefore lies in how the
-sections are joined, most likely at the summing node, which the model holds ideal while Cd
-loads it in the channel. It is open. The unit lag and the coupling into x (0.12 us and -3 fF)
-moved the error from 7.73% to 6.97%. Until it is closed, the model's amplitudes are high by
-about 7% and its found code about 2 codes below the transistors'.
+At tt the model's INL is 0.63%, its 10 fC peak lies 2.47% above the transistors' (20.36
+against 19.87 mV/fC) and its search ends at code 14, as the transistors' own does in the
+channel bench. Over the corners the INL is 0.39 to 0.99% and the peak error 1.02 to 2.72%, and
+over five mismatch samples at tt they are 0.55 to 0.83% and 2.06 to 2.94%. The baseline shift
+stays within 0.072% of the peak. The INL at ff_cold (0.99%, where the transistors' own is 1.03%),
+the peak error at ss_hot and in the first mismatch sample are all within 0.3% of their limits,
+so those rows are a risk. The model is a little high at every corner: its pa and y run about
+1% above the transistors' through the pulse, and its summing node, which it holds ideal, adds
+the rest. The model knows nothing of the shaper amplifier beyond its DC transfer and its
+feedback at 250 kHz, so a slower amplifier is not followed. A planted fault with the Miller
+capacitor drawn at ten times its area shows it, and the agreement row catches it. A run of the model bench takes about 2.5 min at one corner.
 
 The logic's testbench runs on parameters taken at tt (model/channel_model_tt.par, made by
 `make model-parameters`).
@@ -388,7 +395,7 @@ checks stand on it.
      - Result
      - Run
    * - testbench cases and failures
-     - 10 cases, 1 failure
+     - 10 cases, 0 failures
      - logic bench, run of 25d77e3
    * - unknown outputs after reset
      - 0
@@ -397,15 +404,15 @@ checks stand on it.
      - 0
      - flow bench
    * - worst setup and hold slack
-     - 247.8 ns and 0.24 ns (fast)
+     - 247.8 ns and 0.25 ns (fast)
      - flow bench
 
-The one failing case places the balance at code 15.5 and the search ends at 16, which is what
-its own decisions give. Its first trial, at code 16, follows no earlier test charge, while
-every later trial follows the fall of the previous one 17 us before. A trial after idle reads
-positive at code 16 where a later one reads negative, so the first decision can sit one code
-high. Both ends of the array and both offsets end at the reference code. The flow's hold slack
-of 0.24 ns at the fast corner is thin. The comparator's input delay in the constraints is
+Every case ends at its reference code, both ends of the array and both offsets among them.
+The test charge that the search sends in its wait matters here. Without it, the first trial
+followed no earlier fall of inject, read one code high, and the case with the balance at 15.5
+ended at 16.
+
+The flow's hold slack of 0.25 ns at the fast corner is thin. The comparator's input delay in the constraints is
 250 ns after the rising edge, since its latch resolves an exact tie by about 200 ns.
 
 Results

@@ -28,7 +28,7 @@ the residual tail of a shaped pulse after trim, at most 1.5% of the peak.
 | pole_zero | ip/pole_zero.spice | Cd of ten Cf units, 8.75 fixed units, trim bits of 2, 1, 1/2, 1/4 and 1/8 units, far-end steering |
 | shaper | ip/shaper.spice | R1 ahead of Cd, two-stage Miller amplifier, Rsh and Csh with 2-bit tsel and gsel |
 | comparator | ip/comparator.spice | matched sample switches onto two 1 pF MIM caps, StrongARM latch clocked inside the strobe, SR latch |
-| trim logic | rtl/trim_search.sv | waits 60 cycles after reset, then five trials of 24 cycles from code 16 |
+| trim logic | rtl/trim_search.sv | waits 60 cycles after reset with one test charge a trial ahead of the first, then five trials of 24 cycles from code 16 |
 
 ip/channel.spice wires the blocks. Its open form, channel_open, brings each feedback loop out to a
 pair of ports, so that the loop benches simulate exactly what the channel simulates. The logic
@@ -117,12 +117,13 @@ The project's own rows:
 | Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 18.6 to 22.3 mV/fC | 0.7 mV/fC |
 | Charge from a 1 mV supply step, every corner | 450 e | 431 e at ss_hot | 19 e, thin |
 | Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.5 to 5.6 us | open |
-| Model's INL over 1 to 20 fC, every corner | 1 % | 0.66 to 0.98 %, 1.50 % at ff_cold | open at ff_cold, 0.02 % thin at tt |
-| Model's 10 fC peak against the transistors', every corner | -3 to 3 % | 6.15 to 6.97 % | open |
-| Model's baseline shift at 100 kHz, every corner (stretch) | 2 % | 0.005 to 0.048 % | 1.95 % |
-| Logic testbench, failures in 10 cases | 0 | 1 (balance at 15.5, found 16) | open |
+| Model's INL over 1 to 20 fC, every corner | 1 % | 0.39 to 0.99 %, 0.99 % at ff_cold | 0.01 %, thin |
+| Model's 10 fC peak against the transistors', every corner / 5 mismatch samples | -3 to 3 % | 1.02 to 2.72 % / 2.06 to 2.94 % | 0.06 %, thin |
+| Model's baseline shift at 100 kHz, every corner (stretch) | 2 % | 0.012 to 0.072 % | 1.93 % |
+| Model's array, sum of bits against the full code, every corner | 0.5 % | 0.078 to 0.17 % | 0.33 % |
+| Logic testbench, failures in 10 cases | 0 | 0 | met |
 | Reset test, unknown outputs | 0 | 0 | met |
-| Flow: route violations / worst setup / worst hold slack | 0 / 0 / 0 ns | 0 / 247.8 / 0.24 ns | 0.24 ns hold, thin |
+| Flow: route violations / worst setup / worst hold slack | 0 / 0 / 0 ns | 0 / 247.8 / 0.25 ns | 0.25 ns hold, thin |
 
 ## Leakage range
 
