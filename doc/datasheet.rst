@@ -213,7 +213,8 @@ trial with done high and both switches open. done rose 164 us after the logic le
 
 .. figure:: trim_trials.png
 
-   The five trials at tt. Above, out and the two comparator caps. Below, the shaper's own
+   The five trials at tt, after the test charge in the wait, whose two edges lie near 78 and
+   84 us. Above, out and the two comparator caps. Below, the shaper's own
    change from hold to sample against what the comparator holds, with the code of each
    trial (channel bench at tt, make plots).
 
@@ -358,7 +359,7 @@ At tt the model's INL is 0.63%, its 10 fC peak lies 2.47% above the transistors'
 against 19.87 mV/fC) and its search ends at code 14, as the transistors' own does in the
 channel bench. Over the corners the INL is 0.39 to 0.99% and the peak error 1.02 to 2.72%, and
 over five mismatch samples at tt they are 0.55 to 0.83% and 2.06 to 2.94%. The baseline shift
-stays within 0.072% of the peak. The INL at ff_cold (0.99%, where the transistors' own is 1.03%),
+stays within 0.072% of the peak (whole sign-off run on a clean clone of 0ea2284). The INL at ff_cold (0.99%, where the transistors' own is 1.03%),
 the peak error at ss_hot and in the first mismatch sample are all within 0.3% of their limits,
 so those rows are a risk. The model is a little high at every corner: its pa and y run about
 1% above the transistors' through the pulse, and its summing node, which it holds ideal, adds
@@ -396,7 +397,7 @@ checks stand on it.
      - Run
    * - testbench cases and failures
      - 10 cases, 0 failures
-     - logic bench, run of 25d77e3
+     - logic bench, run of 0ea2284
    * - unknown outputs after reset
      - 0
      - reset bench

@@ -76,7 +76,7 @@ the core's own charge-gain row, and the channel's rows run on the extracted core
 
 ## Results
 
-Figures from a whole `signoff run signoff/channel.toml` on this tree, with the core simulated
+Figures from a whole `signoff run signoff/channel.toml` (`.ci/run` on a clean clone of 0ea2284, 27 min), with the core simulated
 from its extraction and bias, shaper and comparator as schematics. signoff prints these rows as
 "on the schematic", since not every block is extracted; its notes name the blocks that stay
 schematic. Mismatch samples are fixed-seed at tt. The full table is
