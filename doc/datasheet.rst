@@ -247,6 +247,25 @@ the production settings (gain and peaking rows, whole sign-off run). The INL ove
 is 0.63% at tt, and up to 1.03% at ff_cold at the code that the search finds, which is open
 against the project's 1% (inl and inl_corners rows, whole sign-off run).
 
+The rows hold for charges of 1 to 20 fC, and 20 fC is the largest charge for which the channel
+is specified. At 20 fC the gain stays within 18.6 to 22.3 mV/fC at every corner (gain_20fc
+row), and pa keeps 0.368 V of room above its peak at tt against the 0.35 V that the levels row
+asks (levels_headroom row, both from the whole sign-off run on a clean clone of 0ea2284). At
+8.5 mV/fC on pa that margin is worth about 2 fC, so the rows were not run beyond 20 fC. At ff,
+1.9 V and 85 C the room is 0.22 V, which is open.
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The drawn core (``make layout``, ``make layout-png``). Mf and the array units sit in one row
+   about a common centre, and Cf with the ten Cd units forms a common-centroid MIM array with a
+   ring of dummies.
+
+The core passes DRC, LVS against its schematics and the capacitance-only extraction, and the
+channel's rows run on that extraction (core run of the same clean clone).
+
 Noise
 -----
 
