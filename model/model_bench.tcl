@@ -250,7 +250,11 @@ proc bench {} {
     set cf [expr {abs([dict get $ac cf]) / $omega}]
     dict set parameters pole_zero_cd $cd
     # y also carries R1's, the wiring's and Cd's bottom plate's capacitance to ground
-    dict set parameters shaper_y_capacitance [expr {abs([dict get $ac cy]) / $omega}]
+    set cy [expr {abs([dict get $ac cy]) / $omega}]
+    if {!($cy > $cd)} {
+        error "model bench: y carries [format %.4g $cy] F, no more than Cd's [format %.4g $cd] F"
+    }
+    dict set parameters shaper_y_capacitance $cy
 
     # Lag of the units and of Mf, from their charge after pa's step
     set zero [expr {int(round(-$swing_low / $swing_step))}]
@@ -312,7 +316,7 @@ proc bench {} {
         set step [expr {[meas::value_at $time $pa [expr {$start + $reading}]] - $base}]
         return [list $base $step $returned]
     }
-    set feedback_tau [expr {max([dict get $parameters preamp_feedback_tau], 1e-12)}]
+    set feedback_tau [dict get $parameters preamp_feedback_tau]
 
     # Gain, once the slow part of the settling is over
     set reading 1e-6
