@@ -45,25 +45,42 @@ tail changed sign: -0.6% at 5 us and +1.5% at 9 us at code 16 (scratch). The tri
 them. Each element is now one device, so each element's RC is near 2 us and the middle node's
 near 1 us, and the tail is one-signed at every code.
 
-Decay constant set by weak inversion
-------------------------------------
-At 1 nA of leakage the units work near weak inversion, where a device's incremental resistance
-cannot exceed n UT / I. Mf's decay constant comes out near 3.5 us, not 10 us (scratch pulses), and the zero needs
+Decay constant set by the unit's drop
+-------------------------------------
+Mf's decay constant first came out near 3.5 us, not 10 us (scratch pulses), and the zero needs
 10/(1 - R1 Cd/(Rf Cf)) units, about 12, rather than 10.5. The fixed part of the array is 9.5
 units at first, 8.25 units after the change of R1 below, and 8.75 units after the change of
 the preamplifier's load (see the trim range below).
 
-The decay bench now prints the constant, and the project's row decay_constant holds it to 7 to
-13 us. It reads 3.76 us at tt (decay bench). The bound is set by the current. A weak-inversion
-device that carries I has an incremental resistance of at most n UT / I, reached in
-saturation, and in the T unit Rb and Ra carry the whole current, so the unit gives at most
-about 2 UT / I. With Cf of 100 fF that is 5.2 us at 27 C and 1 nA, and 6.2 us at 85 C. Each
-device that comes near its bound drops several UT, and that drop lifts pa's rest level
-above the input. We made three attempts, each on a scratch copy with the decay and levels
-benches at tt:
+The decay bench prints the constant, and the project's row decay_constant holds it to 7 to
+13 us. The constant is set by the drop across the unit. An element whose signal moves its
+source, with its gate and well fixed, has an incremental resistance of at most dV/I, dV being
+its drop at rest, in any inversion. The return vret sits 1 to 5 mV above the input, so the
+shunt arm Rc carries about as much DC current as Ra, and the whole drop from pa to the input
+carries the leakage. The unit then gives at most (Vpa - Vin)/I, and the constant is at most
+Cf (Vpa - Vin)/I. With Cf at 100 fF, pa's rest from the levels bench and the constant from
+the decay bench, both on the extracted core:
+
+======== ============ ======= ========
+Corner   Vpa - Vin    Bound   Decay
+======== ============ ======= ========
+tt       45.8 mV      4.58 us 3.96 us
+ss_hot   63.4 mV      6.34 us 5.64 us
+ss_cold  52.9 mV      5.29 us 4.73 us
+ff_cold  31.1 mV      3.11 us 2.54 us
+======== ============ ======= ========
+
+A T beats dV/I only when its shunt arm carries little DC current, that is with its return at
+the middle node's rest level. For small signals R = Ra + Rb + Ra Rb / Rc, while the drop is
+I (Ra + Rb). One unit at tt, with 1 nA forced through it and its return at the middle node's
+level (scratch operating point and AC run), drops 30.3 mV and gives 44.8 MOhm with the
+present Rc, and 89.7 MOhm with Rc made of five copies of Ra's device. At tt the constant also
+follows the leakage: 5.72 us at 0.3 nA, 3.96 us at 1 nA and 2.30 us at 3 nA (decay bench).
+
+We made four attempts, each on a scratch copy:
 
 - A longer gate-replica sink (XMB7 from 6 to 18 um), which sets vgf nearer the units'
-  saturation current. The constant rose to 4.29 us, and pa's headroom fell to 0.332 V
+  saturation current. The constant rose to 4.29 us at tt, and pa's headroom fell to 0.332 V
   against the project's 0.35 V.
 - Leakage that the feedback does not carry. A replica of the leakage (an nfet_01v8 of
   0.42/20 um into four parallel pfet_01v8 diodes, mirrored into the input by one more)
@@ -76,9 +93,29 @@ benches at tt:
 - Two units in series as Mf, which doubles the bound. The constant came to 9.05 us at tt, but
   pa rests 88 mV higher and its headroom falls to 0.280 V. The array would need units of
   twice the length as well.
+- The shunt arms returned at the middle node's level. Every unit's Rc went to a net of its
+  own, held at Mf's own middle node by a servo: a transconductor of 4/4 um lvt inputs compares
+  the middle node with the return and integrates onto a cap, and a unity-gain buffer drives
+  the return. Mf's Rc was five copies of Ra's device. On the schematic the constant came to
+  8.04 us at tt, 12.2 us at ss_hot, 10.0 us at ss_cold and 4.72 us at ff_cold, and pa's
+  headroom rose to 0.373 to 0.381 V (decay and levels benches). Two faults came first. A
+  replica unit on a filtered pa, read through two unity-gain buffers, put their 3 mV of
+  systematic offset and vret's offset from the input across Rc, about 1 nA, and the constant
+  read 4.69 us at tt. A servo loop of some 6 us followed the middle node within the tail and
+  cut it short, with an undershoot near 20 us; the loop must be some hundreds of
+  microseconds, which then needs a fast mode while pa settles after reset.
 
-The constant therefore trades directly against pa's headroom. The design keeps one unit and
-the row stays open with its figure.
+The fourth attempt shows why the row is out of reach with this bias. In the channel its
+constant spreads by a factor of 2.59 between ss_hot and ff_cold, where the row allows
+13/7 = 1.86, so no centring of the constant brings every corner into the window. The unit
+alone, with ideal sources at each corner's levels, spreads by 1.8, which would leave 3% for
+centring, mismatch and the servo's offset. The spread
+follows the passives, which the corners pair: Cf's MIM and the beta multiplier's resistor,
+which sets the units' gate bias, are both high at ss_hot and both low at ff_cold, and the
+unit's drop scales with the thermal voltage. A gate bias referred to a MIM capacitor, such as
+a switched-capacitor resistor at the 1 MHz clock, would remove the passives' part of it. The
+design keeps one unit with its return near the input's level, and the row stands out of
+reach at 2.54 to 5.64 us.
 
 Pulse too slow
 --------------
