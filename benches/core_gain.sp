@@ -26,7 +26,7 @@ RWELL vwells vwell 1k
 * The shaper's R1 at tsel 1 feeds Cd from pa, and x sits on the amplifier's virtual ground.
 XK in in pa y x vgf vgfn vwell vret vbn vcn vbp vtp inject rst trim0 trim1 trim2 trim3 trim4 vdd 0 core
 XDET in vdd 0 detector
-RR1 pa y 228k
+RR1 pa y 182k
 VX xs 0 {bias_vref}
 RX xs x 1k
 VRST rsts 0 0

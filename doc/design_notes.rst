@@ -127,9 +127,10 @@ INL from the zero's excess units
 --------------------------------
 With R1 Cd and Rsh Csh equal, the INL over 1 to 20 fC was 1.04% at tt (linearity bench), and the
 gain rose with charge. The 1.5 units by which the zero exceeds 10 carry the units' nonlinear
-current straight into x. R1 Cd is now near 300 ns and Rsh Csh near 860 ns, which peak at the
-same time, and the excess is near a quarter unit. The gain then rose 4.2% from 1 to 20 fC in
-place of 8.3% (scratch two-charge deck), and the INL is 0.57% at tt.
+current straight into x. R1 Cd was made shorter than Rsh Csh, and the gain then rose 4.2% from
+1 to 20 fC in place of 8.3% (scratch two-charge deck), with an INL of 0.57% at tt. R1 is now
+182 kOhm at tsel 1, so R1 Cd is 182 ns and Rsh Csh 661 ns as drawn (see the INL at the cold
+corners below).
 
 Noise of the bias mirrors
 -------------------------
@@ -227,8 +228,10 @@ Trim range off centre
 With the new load the balance codes sat near 19 to 20 at the corners and below 0 at ff, 85 C and
 1.7 V, where the search ended at code 2. Removing half a fixed unit moved the balance the wrong
 way, to 23, since fewer fixed units need more trim units. A fixed half unit was added instead,
-8.75 units in all. The balance now lies at 15.1, 14.6, 15.8 and 14.8 at tt, ss_hot, ss_cold and
-ff_cold, and at 13.2 to 17.6 over the crossings (code_sweep bench, extracted core).
+8.75 units in all. The balance then lay at 15.1, 14.6, 15.8 and 14.8 at tt, ss_hot, ss_cold and
+ff_cold, and at 13.2 to 17.6 over the crossings (code_sweep bench, extracted core). With the
+shorter R1 of the INL at the cold corners below, the fixed half is held on vret, 8.25 units in
+all.
 
 INL at the cold corners
 -----------------------
@@ -239,7 +242,8 @@ from an ideal source 0.45, 0.35 and 0.25 V below VDD, the INL at ff_cold read 1.
 1.049% (scratch copies), so raising vwell makes it slightly worse, and each 100 mV of vwell
 takes some 20 mV from vgf at ss_cold. The residual is smooth from 1 fC with no kink. With its
 well at a fixed level, a unit's device next to pa conducts more with pa's rise through the body
-effect as well as through its source voltage. We made two attempts:
+effect as well as through its source voltage, and the zero's excess over 10 units carries
+that current into x. We made three attempts:
 
 - vwell raised, as above, which made the INL worse.
 - The well of each unit's device next to pa (Rb) tied to pa itself, which removes its body
@@ -247,8 +251,14 @@ effect as well as through its source voltage. We made two attempts:
   largest step grew from 20 to 32% off the mean at tt and to 46% at ff_cold, near the row's 50%,
   and the gain at 20 fC came within 0.03 mV/fC of the window. It would also need a well of its
   own for every Rb in the drawn array. It was not kept.
-
-The project's row inl_corners stays open at ff_cold.
+- A shorter R1, which shrinks the excess. R1 went from 228 to 182 kOhm at tsel 1, the fixed
+  half unit was held on vret to bring the balance back near code 16, and Csh's fixed part grew
+  from 253 to 264 fF to keep the gain at 20 fC inside the window at ff_cold. On the extracted
+  core the INL at ff_cold is 0.846% (0.491% at ff, 85 C), the gain at 20 fC there 22.27 mV/fC
+  (linearity bench), the balance lies at codes 15.5, 16.8, 17.5 and 16.3 at tt, ss_hot,
+  ss_cold and ff_cold with the largest step 32% off the mean (code_sweep bench), and the
+  shaper's phase margin at ff_cold is 67.0 deg (shaper_loop bench). The peak comes earlier, at
+  454 ns at ff_cold against 503 ns before (pulse bench). This is the design.
 
 Undershoot read too late
 ------------------------

@@ -15,11 +15,10 @@ XCD7 y x sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCD8 y x sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCD9 y x sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* FIXED UNITS, 8.75
-* Code 16 gives 10.75 units, not 10: with R1 in series with Cd alone the zero needs
-* 10/(1 - R1 Cd/(Rf Cf)) units, and Rf Cf is near 4 us at 1 nA of leakage. The trim's
-* 20 fC charge needs some 0.4 units more than a small one, since pa's step takes the units
-* far from their operating point.
+* FIXED UNITS, 8.25
+* Code 16 gives 10.25 units, not 10: with R1 in series with Cd alone the zero needs
+* 10/(1 - R1 Cd/(Rf Cf)) units, and the trim's 20 fC charge takes the units further from
+* their operating point than a small one.
 XF0 pa x vret vgf vgfn vwell fb_unit
 XF1 pa x vret vgf vgfn vwell fb_unit
 XF2 pa x vret vgf vgfn vwell fb_unit
@@ -28,8 +27,8 @@ XF4 pa x vret vgf vgfn vwell fb_unit
 XF5 pa x vret vgf vgfn vwell fb_unit
 XF6 pa x vret vgf vgfn vwell fb_unit
 XF7 pa x vret vgf vgfn vwell fb_unit
-XFH pa x vret vgf vgfn vwell fb_unit_half $ with the quarter, centres the balance code over the corners
-XFQ pa x vret vgf vgfn vwell fb_unit_quarter
+XFH pa vret vret vgf vgfn vwell fb_unit_half $ held on vret, since the shorter R1 needs half a unit less; drawn in its place for the array's symmetry
+XFQ pa x vret vgf vgfn vwell fb_unit_quarter $ centres the balance code over the corners
 
 * TRIM UNITS, 2 1 1/2 1/4 1/8
 XT4A pa far4 vret vgf vgfn vwell fb_unit

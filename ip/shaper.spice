@@ -7,16 +7,16 @@ XF out x tsel0 tsel1 gsel0 gsel1 vdd vss sh_feedback
 .ends shaper
 
 .subckt sh_r1 pa y tsel0 tsel1 vdd vss
-* R1, 0.88 + 0.12 tsel0 + 0.25 tsel1 OF 228 kOHM
-* R1 Cd near 300 ns and Rsh Csh near 860 ns peak at 500 ns like two equal 500 ns constants.
-* The short R1 Cd keeps the zero's excess over 10 units, whose current follows the units'
-* nonlinearity into x, near one unit; with 500 ns each the INL was 1.04%.
-XR1A pa r1a vss sky130_fd_pr__res_high_po w=0.35 l=52.9 $ four of 50 kOhm
-XR1B r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=52.9
-XR1C r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=52.9
-XR1D r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=52.9
-XR1E r1d r1e vss sky130_fd_pr__res_high_po w=0.35 l=28.4 $ 27 kOhm, bypassed unless tsel0
-XR1F r1e y vss sky130_fd_pr__res_high_po w=0.35 l=60.3 $ 57 kOhm, bypassed unless tsel1
+* R1, 0.88 + 0.12 tsel0 + 0.25 tsel1 OF 182 kOHM
+* At tsel 1, R1 Cd is 182 ns and Rsh Csh 661 ns as drawn. The short R1 Cd keeps the zero's
+* excess over 10 units, whose current follows the units' nonlinearity into x, near half a
+* unit; with 500 ns each the INL was 1.04%, and with R1 at 228 kOhm 1.03% at ff_cold.
+XR1A pa r1a vss sky130_fd_pr__res_high_po w=0.35 l=42.3 $ four of 40 kOhm
+XR1B r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=42.3
+XR1C r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=42.3
+XR1D r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=42.3
+XR1E r1d r1e vss sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 22 kOhm, bypassed unless tsel0
+XR1F r1e y vss sky130_fd_pr__res_high_po w=0.35 l=48.2 $ 46 kOhm, bypassed unless tsel1
 XB1E r1d r1e tsel0 vdd vss sh_short
 XB1F r1e y tsel1 vdd vss sh_short
 .ends sh_r1
@@ -54,9 +54,9 @@ XRS27 rs26 x vss sky130_fd_pr__res_high_po w=0.35 l=119.6
 XBSA rs19 rs22 tsel0 vdd vss sh_short
 XBSB rs22 x tsel1 vdd vss sh_short
 
-* CSH, 0.85 + 0.1 gsel0 + 0.2 gsel1 OF 298 fF
+* CSH, 0.89 + 0.1 gsel0 + 0.2 gsel1 OF 298 fF
 * The span covers the MIM's corners.
-XCS0 x out sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10 $ 253 fF
+XCS0 x out sky130_fd_pr__cap_mim_m3_1 w=11.36 l=11.36 $ 264 fF
 XCS1 x cs1 sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 $ 29.8 fF
 XCS2 x cs2 sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31 $ 59.6 fF
 XG1 cs1 out gsel0 vdd vss sh_bypass

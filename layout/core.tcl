@@ -29,9 +29,10 @@ set extension {
     0 FQ 1 FQ 2 T2 3 T0 4 T0 5 T1 6 T0 7 T0 8 FH
 }
 set extension_rows 4
-# The fixed half keeps its Rc copies under its own column and its far end on x.
+# The fixed half keeps its Rc copies under its own column and its far end on vret, where
+# it carries no signal into x.
 set rc_copies(FH) 5
-set far_net(FH) x
+set far_net(FH) vret
 array set rc_copies {FQ 13 T2 5 T1 13 T0 32}
 
 # Far end of each unit
