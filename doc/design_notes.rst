@@ -408,3 +408,17 @@ sends one test charge in its wait, on the steps of a trial that ends where the f
 starts, with no decision. Every trial then has the same history, the testbench's reference
 sweep needs no trial after idle, and all ten cases end at their wanted code (logic bench).
 The channel bench at tt still finds code 14 with no wrong decision.
+
+vgf at the cold crossing
+------------------------
+At ss, 1.7 V and -40 C with low passives, vgf sat at 0.194 V against the project's 0.2 V
+(levels bench, crossings record). Low resistance raises the input device's and the gate
+replica's currents, and the cold, slow units need 0.72 V of Vsg. We made two attempts:
+
+- A wider diode for the preamplifier's sink (XMB1), which gave 0.205 V there but took pa's
+  headroom at tt to 0.357 V.
+- A lower well for the units. vwell sat about 0.18 V above the input, and each 100 mV of
+  vwell takes some 20 mV from vgf at ss_cold. Its replica XMLW went from 5 to 1.25 um, which
+  puts vwell 0.135 V above the input at tt and 0.114 V at ff_cold. vgf at the crossing rose to
+  0.202 V, pa's headroom stayed at 0.369 V at tt, and the INL at ff_cold read 0.841%
+  (levels and linearity benches). This is the design, with 2 mV of margin at the crossing.

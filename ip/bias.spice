@@ -46,7 +46,7 @@ XFR vrefb vref rst vdd vss bias_rc_filter
 XCF vref vdd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF to vdd, which the input and pa follow
 XBT vlev vret vret vbn2 vdd vss bias_nbuf
 * WELL LEVEL
-XMLW vlw vlw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ at a tenth of the density, about 0.15 V above the input, reverse-biasing the units' sources
+XMLW vlw vlw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ at a third of the input device's density, about 0.13 V above the input, reverse-biasing the units' sources at rest
 XMB8 vlw vbn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA
 XBW vlw vwell vwell vbn2 vdd vss bias_nbuf
 XCW vwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
