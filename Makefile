@@ -6,5 +6,6 @@ clean:
 	rm -rf build
 
 # WHOLE CHANNEL AT TYPICAL
-sim: logic
-	signoff sim signoff/channel.toml channel --corner tt --samples 0
+# Its own folder, since signoff's default one holds the last whole run's report.
+sim: logic layout
+	signoff sim signoff/channel.toml channel --corner tt --samples 0 -j 1 --out build/sim

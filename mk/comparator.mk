@@ -1,7 +1,5 @@
 # COMPARATOR
 .PHONY: comparator-sim comparator-corners comparator-mismatch
-sim: comparator-sim
-
 COMPARATOR_CORNERS = tt ss_hot ss_cold ff_cold
 
 comparator-sim:

@@ -167,8 +167,15 @@ make plots            # the datasheet's plots, from fresh runs
 make datasheet-rows   # the datasheet's table of rows, from the last whole sign-off run
 ```
 
-`.ci/run` installs what it needs, builds the logic and the layout, runs `make test` and then
-`signoff run` on every configuration in signoff/ (the channel and the drawn core). The records
+`make sim` builds the logic and the drawn core if they are missing and then runs the channel
+bench once at tt, which takes about 7 minutes on one core. It prints the found code, the
+residual tail, the search's decisions and its distance from balance, each against its row.
+The figures land in build/sim/spec/values.csv and build/sim/spec/table.md, and the run's deck,
+log and waveforms in build/sim/spec/channel/tt.
+
+`.ci/run` installs what it needs, runs `make sim` and `make test` on the clean clone as a new
+user would, builds the rest and then runs `signoff run` on every configuration in signoff/
+(the channel and the drawn core). The records
 are too long for CI; their results are given below with the run that made them.
 
 ## Layout of the tree
