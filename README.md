@@ -168,7 +168,7 @@ make datasheet-rows   # the datasheet's table of rows, from the last whole sign-
 ```
 
 `make sim` builds the logic and the drawn core if they are missing and then runs the channel
-bench once at tt, which took 75 s on one core of this machine. It prints the found code, the
+bench once at tt, which took 75 s on one core in a clean clone of 546aa66. It prints the found code, the
 residual tail, the search's decisions and its distance from balance, each against its row.
 The figures land in build/sim/spec/values.csv and build/sim/spec/table.md, and the run's deck,
 log and waveforms in build/sim/spec/channel/tt.
