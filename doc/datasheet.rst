@@ -286,8 +286,13 @@ about 12%, and the leakage's shot noise about 10%.
 Leakage range
 -------------
 
-The channel is specified to 10 nA of detector leakage. We ran the whole channel at tt, trimmed
-by its own logic, at five leakages (``make leakage-range``).
+The channel is specified to 10 nA of detector leakage. The range is the largest leakage at
+which every corner keeps the found code, the residual tail, the search's decisions, its
+distance from balance, the gain and pa's headroom within their rows (``make leakage-range``,
+the channel, pulse and levels benches at each leakage). The production trim of tsel and gsel
+must run at the detector's operating leakage, because the leakage moves pa's level and with it
+the gain. The table below comes from an earlier form of that record, which ran the whole
+channel at tt alone, trimmed by its own logic, at five leakages.
 
 .. list-table::
    :header-rows: 1
