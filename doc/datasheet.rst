@@ -223,6 +223,15 @@ with no wrong decision. The comparator held the shaper's change to within 0.015 
 corners the search found codes 13 to 16 and over ten mismatch samples codes 8 to 21, and the
 tail at the found code stayed within 0.56% of the peak (whole sign-off run).
 
+The power-up trim must run with the detector dark, and asserting rst_n and releasing it starts
+the search again. A detector hit adds its own pulse to the trial that it falls in. With 1 fC
+2 us before the first trial's sample at tt, the comparator held -4.21 mV in that trial in
+place of -0.69 mV. That trial clears trim4 at tt and the hit's pulse has the same sign, so the
+search still found code 14, 0.67 code from balance, with a residual tail of -0.058%, as without
+the hit. The same hit 2 us before the second trial's sample left 0.22 mV of the 3.19 mV on
+which the decision for trim3 rests, and that decision held (make detector-hit at tt, the first
+and the second trial).
+
 .. figure:: code_sweep.png
 
    Shaper output 5 us after the 20 fC test charge at every code, the quantity that each

@@ -171,6 +171,7 @@ make layout           # the drawn core, build/layout/core.gds
 make channel-tight    # the channel at typical with reltol 1e-5, to compare the found code
 make leakage-range    # record: the channel at every corner over 1 to 100 nA of detector leakage
 make crossings        # record: each block's shortest bench at the crossings of the ranges
+make detector-hit     # record: the channel at typical with a 1 fC detector hit in the first trial
 make model-parameters # the model's parameters at tt for the logic's testbench, from a fresh run
 make logic-bench      # the trim search around the model, every case
 make flow             # the trim search through the stock OpenROAD flow, build/flow
