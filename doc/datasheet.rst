@@ -229,8 +229,8 @@ the search again. A detector hit adds its own pulse to the trial that it falls i
 place of -0.69 mV. That trial clears trim4 at tt and the hit's pulse has the same sign, so the
 search still found code 14, 0.67 code from balance, with a residual tail of -0.058%, as without
 the hit. The same hit 2 us before the second trial's sample left 0.22 mV of the 3.19 mV on
-which the decision for trim3 rests, and that decision held (make detector-hit at tt, the first
-and the second trial).
+which the decision for trim3 rests, and that decision held (``make detector-hit`` at tt, and
+with HIT_TRIAL=2 for the second trial).
 
 .. figure:: code_sweep.png
 

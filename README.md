@@ -128,23 +128,23 @@ The project's own rows:
 ## Leakage range
 
 `make leakage-range` runs the whole channel, trimmed by its own logic, at every corner with 1,
-3, 10, 30 and 100 nA of detector leakage, and the pulse and levels benches at the same
-leakages for the gain and pa's headroom (build/records/leakage, one folder a corner). Two
-leakages at one corner take about 2 minutes at -j 2. The leakage range is the largest leakage at which every corner
-keeps the found code, the residual tail, the search's decisions, its distance from balance,
-the gain and pa's headroom within their rows, with the production trim of tsel and gsel run
-at that same leakage, as the tester must run it at the detector's operating leakage.
+3, 10, 30 and 100 nA of detector leakage, and the pulse and levels benches at the same leakages
+for the gain and pa's headroom (build/records/leakage, one folder a corner). Two leakages at
+one corner take about 2 minutes at -j 2. The leakage range is the largest leakage at which
+every corner keeps the found code, the residual tail, the search's decisions, its distance from
+balance, the gain and pa's headroom within their rows, with the production trim of tsel and
+gsel run at that same leakage, as the tester must run it at the detector's operating leakage.
 
-The range stated today comes from the target's earlier form, which ran the channel at tt
-alone. Up to 10 nA it trimmed with no wrong decision, within 0.7 code of balance, and the
-residual tail stayed within 0.08% (codes 14, 18 and 22). At 30 nA the shaper's output rests at
-0.45 V in place of 1.19 V, the production trim takes another tsel, and the search makes a
-wrong decision and ends far from balance, although the tail still reads 0.15%. At 100 nA the
-output sits near ground and the channel gives no pulse. The channel is therefore specified to
-10 nA of leakage. A run of the new target at ss_hot alone with 1 and 3 nA, on the circuit of
-732ded2, left pa 0.370 and 0.302 V of headroom against the levels row's 0.35 V, with codes 13
-and 17, no wrong decision and tails of -0.11 and -0.13%, so 10 nA does not hold at ss_hot and
-the run at every corner sets the range.
+The range stated today comes from the target's earlier form, which ran the channel at tt alone.
+Up to 10 nA it trimmed with no wrong decision, within 0.7 code of balance, and the residual
+tail stayed within 0.08% (codes 14, 18 and 22). At 30 nA the shaper's output rests at 0.45 V in
+place of 1.19 V, the production trim takes another tsel, and the search makes a wrong decision
+and ends far from balance, although the tail still reads 0.15%. At 100 nA the output sits near
+ground and the channel gives no pulse. The channel is therefore specified to 10 nA of leakage.
+A run of the new target at ss_hot alone with 1 and 3 nA, on the circuit of 732ded2, left pa
+0.370 and 0.302 V of headroom against the levels row's 0.35 V, with codes 13 and 17, no wrong
+decision and tails of -0.11 and -0.13%, so 10 nA does not hold at ss_hot and the run at every
+corner sets the range.
 
 ## Crossings
 
@@ -180,15 +180,15 @@ make datasheet-rows   # the datasheet's table of rows, from the last whole sign-
 ```
 
 `make sim` builds the logic and the drawn core if they are missing and then runs the channel
-bench once at tt, which took 75 s on one core in a clean clone of 546aa66. It prints the found code, the
-residual tail, the search's decisions and its distance from balance, each against its row.
-The figures land in build/sim/spec/values.csv and build/sim/spec/table.md, and the run's deck,
-log and waveforms in build/sim/spec/channel/tt.
+bench once at tt, which took 75 s on one core in a clean clone of 546aa66. It prints the found
+code, the residual tail, the search's decisions and its distance from balance, each against its
+row. The figures land in build/sim/spec/values.csv and build/sim/spec/table.md, and the run's
+deck, log and waveforms in build/sim/spec/channel/tt.
 
 `.ci/run` installs what it needs, runs `make sim` and `make test` on the clean clone as a new
-user would, builds the rest and then runs `signoff run` on every configuration in signoff/
-(the channel and the drawn core). The records
-are too long for CI; their results are given below with the run that made them.
+user would, builds the rest and then runs `signoff run` on every configuration in signoff/ (the
+channel and the drawn core). The records are too long for CI; their results are given above
+with the run that made them.
 
 ## Layout of the tree
 
