@@ -223,6 +223,15 @@ with no wrong decision. The comparator held the shaper's change to within 0.015 
 corners the search found codes 13 to 16 and over ten mismatch samples codes 8 to 21, and the
 tail at the found code stayed within 0.56% of the peak (whole sign-off run).
 
+The power-up trim must run with the detector dark, and asserting rst_n and releasing it starts
+the search again. A detector hit adds its own pulse to the trial that it falls in. With 1 fC
+2 us before the first trial's sample at tt, the comparator held -4.21 mV in that trial in
+place of -0.69 mV. That trial clears trim4 at tt and the hit's pulse has the same sign, so the
+search still found code 14, 0.67 code from balance, with a residual tail of -0.058%, as without
+the hit. The same hit 2 us before the second trial's sample left 0.22 mV of the 3.19 mV on
+which the decision for trim3 rests, and that decision held (``make detector-hit`` at tt, and
+with HIT_TRIAL=2 for the second trial).
+
 .. figure:: code_sweep.png
 
    Shaper output 5 us after the 20 fC test charge at every code, the quantity that each
@@ -286,8 +295,13 @@ about 12%, and the leakage's shot noise about 10%.
 Leakage range
 -------------
 
-The channel is specified to 10 nA of detector leakage. We ran the whole channel at tt, trimmed
-by its own logic, at five leakages (``make leakage-range``).
+The channel is specified to 10 nA of detector leakage. The range is the largest leakage at
+which every corner keeps the found code, the residual tail, the search's decisions, its
+distance from balance, the gain and pa's headroom within their rows (``make leakage-range``,
+the channel, pulse and levels benches at each leakage). The production trim of tsel and gsel
+must run at the detector's operating leakage, because the leakage moves pa's level and with it
+the gain. The table below comes from an earlier form of that record, which ran the whole
+channel at tt alone, trimmed by its own logic, at five leakages.
 
 .. list-table::
    :header-rows: 1
