@@ -30,8 +30,9 @@ module trim_search_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // IDEAL CHANNEL
-    // comp stays unknown in reset and only becomes known at the release, so an
-    // output that depends on it before then shows up as unknown.
+    // comp stays unknown until the comparator's first decision, the first
+    // rising edge with the strobe high after the release. A read of comp
+    // ahead of that decision then shows up as an unknown output.
     always @(posedge clk)
         if (released && strobe === 1'b1)
             comp <= (trim <= TRUE_CODE);
@@ -63,7 +64,6 @@ module trim_search_reset_tb;
 
         // RELEASE BETWEEN EDGES
         #(PERIOD / 4);
-        comp = 1'b0;
         released = 1'b1;
         rst_n = 1'b1;
         repeat (RUN_CYCLES) @(posedge clk);
