@@ -26,7 +26,7 @@ RCLK clks clk 200
 * The preamplifier's switch opens at 0.2 us, and pa needs about 20 us to reach its level
 * from the input's. The production trim's pulses come at 25 and 33 us, and the logic starts
 * at 40 us, once the new tsel and gsel have settled; it then waits 60 cycles. The search
-* ends near 204 us, and the detector pulse at tdet waits for the tail of the opposite pulse
+* ends near 188 us, and the detector pulse at tdet waits for the tail of the opposite pulse
 * that the last fall of inject makes.
 VRST rsts 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 RRST rsts rst 1k

@@ -241,10 +241,13 @@ ended at code 13 with the balance at 17.3. Three faults were behind it:
 Test charge of the other sign
 -----------------------------
 With the strobe in place, the comparator's held difference was still about 1.13 times the
-shaper's own change less 0.54 mV. inject fell at step 12 of a 20-cycle trial, and that fall
-sends a test charge of the opposite sign whose tail the trim does not cancel at the same code.
-Its tail was still in out at the next trial's hold and sample. inject now falls at the read,
-and a trial is 24 cycles long, so the opposite tail has 17 us to settle before the next hold.
+shaper's own change less 0.54 mV. inject fell at step 12 of a 20-cycle trial. The fall sends a
+test charge of the other sign, which drives pa about 200 mV down, below the input, where the
+feedback units conduct in reverse. Their tail there is not cancelled at the code that cancels
+the test charge's own, and it was still in out at the next trial's hold and sample, which put
+the search's balance 2.6 codes low (channel bench). inject now falls at the read, the first
+falling edge after the decision, so the opposite tail has 13 us to settle before the next hold
+(see the trial of 20 cycles below).
 
 Input that follows the supply
 -----------------------------
@@ -361,3 +364,103 @@ sends one test charge in its wait, on the steps of a trial that ends where the f
 starts, with no decision. Every trial then has the same history, the testbench's reference
 sweep needs no trial after idle, and all ten cases end at their wanted code (logic bench).
 The channel bench at tt still finds code 14 with no wrong decision.
+
+Trial of 20 cycles
+------------------
+The trial was lengthened to 24 cycles for a while, which gave the opposite tail 17 us before
+the next hold but only one trial every 24 us. It is now 20 cycles long, with inject falling at
+the read, 13 us ahead of the next hold and 19 us ahead of the next sample.
+
+We first tried to make the fall itself harmless by returning Cinj's bottom plate to vtp slowly,
+so that pa would not dip below the input. That cannot work within a trial. A charge Q returned
+at a steady rate over a time T holds pa about (Q/Cf)(tau/T) below its rest, which is 200 mV
+times tau/T. To stay within half of pa's rest drop of about 100 mV, T must be at least 4 tau,
+which is 16 us at the present decay constant and 40 us at 10 us, longer than the 13 us from
+the read to the next hold. A shorter slow fall only brings the opposite charge closer to the
+next trial. With an RC in the pull-up's drain (an ideal resistor, scratch), the search's
+balance moved away from the static one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fall of inject
+     - Balance at tt
+     - Balance at ss_cold
+   * - Fast, at the read
+     - 13.57
+     - 13.21
+   * - Through 40 MOhm, about 1 us
+     - 13.44
+     - 12.62
+   * - Through 80 MOhm, about 2 us
+     - 12.84
+     -
+
+Each figure is the channel bench's balance_code on the schematic core, in 20-cycle trials,
+against a static balance of 14.39 at tt (code_sweep bench, schematic core). The fall stays a
+fast step at the read.
+
+On the extracted core the search meets its rows at every corner in 20-cycle trials. The static
+balance is the code_sweep bench's zero code, a trial from rest, and the search's balance is the
+channel bench's, interpolated from the trials' own changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static balance
+     - Balance, 24 cycles
+     - Balance, 20 cycles
+     - Found code
+     - Undershoot
+     - Distance
+   * - tt
+     - 15.11
+     - 14.67
+     - 13.73
+     - 13
+     - 0.10%
+     - -0.73
+   * - ss_hot
+     - 14.56
+     - 13.53
+     - 13.06
+     - 13
+     - -0.06%
+     - -0.06
+   * - ss_cold
+     - 15.84
+     - 13.83
+     - 12.21
+     - 13
+     - 0.09%
+     - 0.79
+   * - ff_cold
+     - 14.85
+     - 14.85
+     - 14.76
+     - 14
+     - 0.08%
+     - -0.76
+
+No decision was wrong at any corner. The search's balance lies up to 3.6 codes below the static
+one (ss_cold), where the 24-cycle trial left 2.0. The undershoot at the found code stays within
+0.11% of peak.
+
+The remedy rests on the reverse tail having mostly settled after 13 us. A longer decay
+constant cuts both ways. pa is still higher when inject falls, so it dips less below its rest
+(200 mV times 1 - exp(-6 us/tau), 155 mV at 4 us and 90 mV at 10 us), but more of the opposite
+tail is left at the next trial. The change of exp(-t/tau) between 13 and 19 us is 0.10 of the
+test charge's own tail at 5 us with tau of 4 us, and 0.20 with 10 us. In the channel model with
+its feedback tables scaled for about 7 and 10 us, the search's balance fell 5.1 and 6.0 codes
+below the static one, against 4.0 at the model's own decay constant (scratch model runs). The
+model overstates the shift, which is 1.4 codes on the transistors at tt, and with the feedback
+tables made linear it almost vanishes (12.59 against 12.72), so the model's shift comes from
+the units' reverse conduction. The channel bench must be run again at every corner once the
+feedback unit changes.
+
+The code_step bench still reads at 17 and 23 us after the code change, the 24-cycle trial's
+hold and sample. Read at 13 and 19 us, as a 20-cycle trial does, it gives 0.105 LSB at tt,
+0.138 at ss_hot, 0.121 at ss_cold and 0.022 at ff_cold (code_step bench with those two
+instants, scratch), against the project's 0.1 LSB. The 1/8 unit's slow middle node is the
+cause, as before.

@@ -15,13 +15,12 @@ module trim_search (
 );
 
     localparam logic [5:0] WAIT_CYCLES  = 6'd60;
-    localparam logic [4:0] TRIAL_CYCLES = 5'd24;
+    localparam logic [4:0] TRIAL_CYCLES = 5'd20;
 
     // TRIAL SCHEDULE (falling edges from the start of a trial)
-    // inject returns low at the read, 17 us ahead of the next hold. The fall
-    // sends a test charge of the other sign, whose tail the trim does not
-    // cancel at the same code, and a fall at step 12 of a 20-cycle trial put
-    // the search's balance 2.6 codes below the static one at tt.
+    // inject falls at the read, the first edge after the decision. The fall
+    // sends a test charge of the other sign whose tail the trim does not
+    // cancel, and this leaves it 13 us to settle before the next hold.
     localparam logic [4:0] TRACK_STEP      = 5'd0;
     localparam logic [4:0] HOLD_STEP       = 5'd1;
     localparam logic [4:0] INJECT_STEP     = 5'd2;

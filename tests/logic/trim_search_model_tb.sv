@@ -27,6 +27,9 @@ module trim_search_model_tb;
     int cases = 0;
     int decisions [32];
     real tails [32];
+    realtime last_rise = 0.0;                   // of the search's inject, 0 before the first
+    realtime shortest_period = 0.0;
+    realtime longest_period = 0.0;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -57,9 +60,23 @@ module trim_search_model_tb;
         .comp             (comp)
     );
 
+    // TRIAL PERIOD
+    // Taken between the search's own inject rises, its waiting's test charge
+    // among them, within one search.
+    always @(posedge search_inject)
+        if (!own && rst_n) begin
+            if (last_rise > 0.0) begin
+                if (shortest_period == 0.0 || $realtime - last_rise < shortest_period)
+                    shortest_period = $realtime - last_rise;
+                if ($realtime - last_rise > longest_period)
+                    longest_period = $realtime - last_rise;
+            end
+            last_rise = $realtime;
+        end
+
     // REFERENCE SWEEP
     // One trial at every code, on the search's own schedule: the code moves
-    // and inject falls at each read, and the next hold comes 17 cycles later.
+    // and inject falls at each read, and the next hold comes 13 cycles later.
     // A test charge ahead of the first trial stands for the one that the
     // search sends in its wait.
     task automatic sweep();
@@ -71,7 +88,7 @@ module trim_search_model_tb;
             own_hold = 1'b1;
             own_sample = 1'b1;
             own_trim = 5'(code);
-            repeat (17) @(negedge clk);
+            repeat (13) @(negedge clk);
             own_hold = 1'b0;
             @(negedge clk) own_inject = 1'b1;
             repeat (5) @(negedge clk);
@@ -129,6 +146,7 @@ module trim_search_model_tb;
         rst_n = 1'b0;
         repeat (20) @(negedge clk);
         own = 1'b0;
+        last_rise = 0.0;
         #(PERIOD / 4) rst_n = 1'b1;
         fork
             wait (done === 1'b1);
@@ -188,6 +206,14 @@ module trim_search_model_tb;
         run_case("negative offset", 1.0 + (balance - 15.5) / (UNIT_CODES * FIXED_UNITS), -3.0 * step, -1);
         run_case("nominal plant and offset", 1.0, nominal_offset, -1);
 
+        // A search whose trials differ in length has no one period.
+        if (longest_period == 0.0)
+            $fatal(1, "no search sent two test charges");
+        if (shortest_period != longest_period) begin
+            failures++;
+            $display("FAIL trial period: %.3f to %.3f us", shortest_period / 1e3, longest_period / 1e3);
+        end
+        $display("trial_period_us = %g", longest_period / 1e3);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;

@@ -3,7 +3,7 @@
 module trim_search_tb;
 
     localparam int PERIOD = 1000;
-    localparam int TRIAL_CYCLES = 24;
+    localparam int TRIAL_CYCLES = 20;
     localparam int RUN_CYCLES = 200;
 
     logic       clk = 1'b1;

@@ -42,7 +42,14 @@ falling edge, and opens the signal switch (sample) exactly 5 us after inject. Th
 for the one cycle that follows, so the comparator evaluates once, on the rising edge inside it,
 after both switches have opened. The logic reads the decision on the next falling edge, keeps
 the trial's bit when the tail is positive and lowers inject at the same time. A trial lasts
-24 cycles, so that the tail of inject's fall has settled before the next baseline is held.
+20 cycles, so the search makes one trial every 20 us.
+
+inject's fall sends a test charge of the other sign, which takes pa below the input, and the
+tail that it leaves is not cancelled at the code that cancels the test charge's own. It falls
+at the read, the first edge after the decision, so that it has 13 us to settle before the next
+hold. During its 60-cycle wait the logic sends one test charge on the steps of a trial that
+ends where the first trial starts, so that every trial, the first included, follows a fall of
+inject 13 us before its hold.
 
 | Signal | Direction | Meaning |
 |---|---|---|
