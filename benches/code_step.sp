@@ -64,8 +64,8 @@ echo "code_lsb_mv = $&lsb_mv"
 destroy all
 
 * EACH BIT MOVED AT THE READ
-* No charge. The code moves at 10 us, a trial's read; the next trial's hold opens 17 us
-* later and its sample 23 us later.
+* No charge. The code moves at 10 us, a trial's read; the next trial's hold opens 13 us
+* later and its sample 19 us later.
 alterparam inject_on = 0
 set worst = 0
 foreach after 0 24 20 18 17
@@ -73,9 +73,9 @@ foreach after 0 24 20 18 17
   alterparam code_after = $after
   reset
   save v(out)
-  tran 10n 34u
-  meas tran step_hold find v(out) at=27u
-  meas tran step_sample find v(out) at=33u
+  tran 10n 30u
+  meas tran step_hold find v(out) at=23u
+  meas tran step_sample find v(out) at=29u
   let change_mv = (step_sample - step_hold) * 1000
   echo "code 16 to $after: $&change_mv mV between hold and sample"
   if abs(change_mv) > $worst

@@ -47,17 +47,17 @@ alterparam qdet = 0
 reset
 
 * TRIAL PATTERN
-* Two trials of 24 cycles from 4 us, each control 5 ns after a falling clock edge as the
+* Two trials of 20 cycles from 4 us, each control 5 ns after a falling clock edge as the
 * logic moves them. hold is low for cycles 1 to 8, sample for 7 to 8, strobe is high for
 * cycle 7 and inject for cycles 2 to 8.
 alter @VCLK[pulse] = [ 0 $&vdd 0.5u 2n 2n 498n 1u ]
-alter @VHOLD[pulse] = [ $&vdd 0 5.005u 3n 3n 6.997u 24u ]
-alter @VSAMPLE[pulse] = [ $&vdd 0 11.005u 3n 3n 0.997u 24u ]
-alter @VSTROBE[pulse] = [ 0 $&vdd 11.005u 3n 3n 0.997u 24u ]
-alter @VINJ[pulse] = [ 0 $&vdd 6.005u 3n 3n 5.997u 24u ]
+alter @VHOLD[pulse] = [ $&vdd 0 5.005u 3n 3n 6.997u 20u ]
+alter @VSAMPLE[pulse] = [ $&vdd 0 11.005u 3n 3n 0.997u 20u ]
+alter @VSTROBE[pulse] = [ 0 $&vdd 11.005u 3n 3n 0.997u 20u ]
+alter @VINJ[pulse] = [ 0 $&vdd 6.005u 3n 3n 5.997u 20u ]
 
 save v(out) v(comp) v(xch.xo.xc.vs) v(xch.xo.xc.vb)
-tran 5n 37u
+tran 5n 33u
 
 * DECISIONS
 * out is read just before each switch edge, so that the pedestals on the caps count in the
@@ -71,7 +71,7 @@ let decision_ok = 1
 let decided = 0
 let trial = 0
 while trial < 2
-  let start = 4u + 24u * trial
+  let start = 4u + 20u * trial
   let hold_time = start + 1.005u - 0.5n
   let sample_time = start + 7.005u - 0.5n
   let decide_time = start + 7.5u - 0.5n

@@ -24,27 +24,27 @@ alterparam qdet = 0
 reset
 
 * TRIAL PATTERN
-* One trial is 24 clock cycles. Every control moves 5 ns after a falling clock edge,
+* One trial is 20 clock cycles. Every control moves 5 ns after a falling clock edge,
 * as the trim logic's outputs do. hold is low for cycles 1 to 8, sample for 7 to 8,
 * strobe is high for cycle 7, so the latch evaluates once, and inject is high for
 * cycles 2 to 8.
 alter @VCLK[pulse] = [ 0 $&vdd 0.5u 2n 2n 498n 1u ]
-alter @VHOLD[pulse] = [ $&vdd 0 5.005u 3n 3n 6.997u 24u ]
-alter @VSAMPLE[pulse] = [ $&vdd 0 11.005u 3n 3n 0.997u 24u ]
-alter @VSTROBE[pulse] = [ 0 $&vdd 11.005u 3n 3n 0.997u 24u ]
-alter @VINJ[pulse] = [ 0 $&vdd 6.005u 3n 3n 5.997u 24u ]
+alter @VHOLD[pulse] = [ $&vdd 0 5.005u 3n 3n 6.997u 20u ]
+alter @VSAMPLE[pulse] = [ $&vdd 0 11.005u 3n 3n 0.997u 20u ]
+alter @VSTROBE[pulse] = [ 0 $&vdd 11.005u 3n 3n 0.997u 20u ]
+alter @VINJ[pulse] = [ 0 $&vdd 6.005u 3n 3n 5.997u 20u ]
 
 save i(VDD) i(VTP) v(vtps) v(comp) v(strobe)
-tran 5n 29u
+tran 5n 25u
 
 * AVERAGE OVER ONE TRIAL
 * The window starts 4.5 us after the operating point, mid-cycle, and spans one whole
 * trial so that every edge of the pattern is counted once.
 let chip_power = -vdd * i(VDD)
 let test_power = -v(vtps) * i(VTP)
-meas tran supply_a avg i(VDD) from=4.5u to=28.5u
-meas tran chip_w avg chip_power from=4.5u to=28.5u
-meas tran test_w avg test_power from=4.5u to=28.5u
+meas tran supply_a avg i(VDD) from=4.5u to=24.5u
+meas tran chip_w avg chip_power from=4.5u to=24.5u
+meas tran test_w avg test_power from=4.5u to=24.5u
 let supply_ma = -supply_a * 1e3
 let power_mw = (chip_w + test_w) * 1e3
 echo "supply_ma = $&supply_ma"
