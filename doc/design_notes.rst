@@ -341,8 +341,10 @@ Code-step bench on the old trial schedule
 After the trial grew to 24 cycles, the code_step bench still read out 13 and 19 us after the
 code change, as in a 20-cycle trial. The 1/8 unit's middle node, with its 34 parallel Rc
 devices, settles slowly, and the bench read up to 0.138 LSB at ss_hot against 0.1 LSB. The
-bench now reads at the next trial's hold and sample, 17 and 23 us after the change, and the
-largest change is 0.068 LSB (code_step bench at the four corners, extracted core).
+bench then read at the 24-cycle trial's hold and sample, 17 and 23 us after the change, and
+the largest change was 0.068 LSB. Since the trial went back to 20 cycles it reads at 13 and
+19 us again. With R1 at 182 kOhm and the fixed half held on vret, the largest change is 0.043
+LSB at ss_hot and 0.039 LSB at tt (code_step bench at the four corners, extracted core).
 
 Model bench's sweeps on the extracted core
 ------------------------------------------
@@ -404,8 +406,8 @@ channel's. That is the likely cause of the samples' spread, and it has not been 
 Search's first trial
 --------------------
 The logic's testbench placed the balance at code 15.5, and the search ended at 16, as its
-own decisions gave. Every later trial follows the previous trial's inject fall 17 us before
-its hold, and that tail is still in the reading, but the first trial followed none. At code 16
+own decisions gave. Every later trial follows the previous trial's inject fall, then 17 us
+before its hold, and that tail is still in the reading, but the first trial followed none. At code 16
 a trial after idle read positive where a trial after a fall read negative. The search now
 sends one test charge in its wait, on the steps of a trial that ends where the first trial
 starts, with no decision. Every trial then has the same history, the testbench's reference
