@@ -522,8 +522,10 @@ tables made linear it almost vanishes (12.59 against 12.72), so the model's shif
 the units' reverse conduction. The channel bench must be run again at every corner once the
 feedback unit changes.
 
-The code_step bench still reads at 17 and 23 us after the code change, the 24-cycle trial's
-hold and sample. Read at 13 and 19 us, as a 20-cycle trial does, it gives 0.105 LSB at tt,
-0.138 at ss_hot, 0.121 at ss_cold and 0.022 at ff_cold (code_step bench with those two
-instants, scratch), against the project's 0.1 LSB. The 1/8 unit's slow middle node is the
-cause, as before.
+With R1 at 182 kOhm and the fixed half held on vret (see the INL at the cold corners), the
+search finds codes 15, 15, 15 and 16 at tt, ss_hot, ss_cold and ff_cold, with its balance at
+15.04, 15.43, 15.27 and 16.29, no wrong decision, a distance of -0.43 to -0.04 code and a
+residual tail of 0.08 to 0.17% (channel bench, extracted core). The static balances are 15.45,
+16.84, 17.47 and 16.31 (code_sweep bench), so the opposite tail still moves the search's
+balance down by up to 2.2 codes at ss_cold. The code_step bench reads at 13 and 19 us after the
+code change, as a 20-cycle trial does, and gives at most 0.043 LSB.
