@@ -61,7 +61,7 @@ XMR3 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 XMR4 vgr vgr vret vwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP7 nr pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/95 of the reference
 XMB9 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB7 vgr nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 3.7 nA, UT/I near one device's 29 MOhm
+XMB7 vgr nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 12.6 nA at tt by the operating point, about 3 nA in each replica device
 XBG vgr vgf vgf pb vdd vss bias_pbuf
 XBN vgr vgfn vgfn pb vdd vss bias_pbuf
 XCG vgf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
