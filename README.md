@@ -25,10 +25,10 @@ the residual tail of a shaped pulse after trim, at most 1.5% of the peak.
 | core | ip/core.spice | the drawn cell: preamp and pole_zero |
 | preamp | ip/preamp.spice | lvt PMOS-input folded cascode, Cf of 100 fF MIM, feedback unit Mf, reset switch, Cinj of 20 fF MIM with its inverter from vtp |
 | fb_unit | ip/fb_unit.spice | the feedback unit (a T of three pfet_01v8_lvt in triode) and its fractions |
-| pole_zero | ip/pole_zero.spice | Cd of ten Cf units, 8.75 fixed units, trim bits of 2, 1, 1/2, 1/4 and 1/8 units, far-end steering |
+| pole_zero | ip/pole_zero.spice | Cd of ten Cf units, 8.25 fixed units and a half unit held on vret, trim bits of 2, 1, 1/2, 1/4 and 1/8 units, far-end steering |
 | shaper | ip/shaper.spice | R1 ahead of Cd, two-stage Miller amplifier, Rsh and Csh with 2-bit tsel and gsel |
 | comparator | ip/comparator.spice | matched sample switches onto two 1 pF MIM caps, StrongARM latch clocked inside the strobe, SR latch |
-| trim logic | rtl/trim_search.sv | waits 60 cycles after reset with one test charge a trial ahead of the first, then five trials of 24 cycles from code 16 |
+| trim logic | rtl/trim_search.sv | waits 60 cycles after reset with one test charge a trial ahead of the first, then five trials of 20 cycles from code 16 |
 
 ip/channel.spice wires the blocks. Its open form, channel_open, brings each feedback loop out to a
 pair of ports, so that the loop benches simulate exactly what the channel simulates. The logic
@@ -74,8 +74,10 @@ The core (preamp, pole_zero and the trim array) is drawn by layout/core.tcl in M
 kit's device generators (`make layout`, `make layout-png` for doc/core_layout.png). Mf and the
 array units sit in one row about a common centre, in mirrored pairs with dummies at the ends,
 and Cf and the ten Cd units form a common-centroid MIM array with a ring of dummies. A unit
-that has no partner of its own weight is not exactly centred: the 1/8 unit sits about 0.4 of
-a column off the centre. The core's own row runs without mismatch samples.
+that has no partner of its own weight is not centred, so the segments are not yet
+common-centroid as the specification asks: bit 0 sits 8 columns off the centre, bits 1, 2 and
+3 sit 2, 2 and 1 columns off, and the fixed half 8 (segments_common_centroid in the open
+list). The core's own row runs without mismatch samples.
 signoff/core.toml runs DRC, LVS against the schematics, the capacitance-only extraction and
 the core's own charge-gain row, and the channel's rows run on the extracted core.
 
