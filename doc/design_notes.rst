@@ -361,3 +361,55 @@ sends one test charge in its wait, on the steps of a trial that ends where the f
 starts, with no decision. Every trial then has the same history, the testbench's reference
 sweep needs no trial after idle, and all ten cases end at their wanted code (logic bench).
 The channel bench at tt still finds code 14 with no wrong decision.
+
+Cascode level's source out of saturation
+----------------------------------------
+vcn was two Vgs of 3/4 um NMOS diodes above ground, fed with 2.5 uA by XMP5, a 1/2 um PMOS on
+pb. vcn came to 1.50 to 1.61 V at the corners, so XMP5 sat in triode at every one of them. Its Vsd less
+its vdsat read -0.13 V at tt, -0.21 V at ss_hot, -0.17 V at ss_cold, -0.04 V at ff_cold and
+-0.12 V at ff_cold and 85 C, and it carried 1.38 uA in place of 2.5 uA at ss_cold (levels
+bench). vcn was VDD less a triode drop. fold sat near 0.75 V, and after inject's fall the
+cascode XM3 kept only 38 mV above its vdsat at ss_cold and 5 mV at ss, 1.7 V and -40 C with
+low passives (levels bench at that crossing).
+
+The room is set by the preamplifier. VDD is shared by XMP5's Vsd, XM3's Vgs (0.73 to 0.85 V
+with its body effect) and fold, which must stay above XM2's vdsat (0.25 to 0.52 V). With its
+gate on pb, XMP5's vdsat is 0.29 to 0.47 V, and at ff, 1.7 V and 85 C the three leave no
+room. A first attempt with XMP5's gate on the load diode vbpd (vdsat 0.12 to 0.20 V) left
+XMP5 0.10 V and XM2 0.15 V at that crossing. The stack is now:
+
+- XMP5 mirrors a diode of its own size (XMP8, 80/2 um) at about 3 uA, near weak inversion, so
+  its vdsat is 0.05 to 0.08 V.
+- vcn is one diode at the cascode's density (XMB3, 2.5/0.5 um) above nc, so fold sits 10 to
+  20 mV above nc with the body effect matched.
+- nc is XMP5's current in four res_high_po segments, about 185 kOhm. The current comes from
+  the reference that XRS sets, so nc is PTAT, does not move with the sheet resistance, and
+  rises with XM2's vdsat when hot.
+
+The margins, Vds less vdsat, from the levels bench (the crossings from records/crossings.toml):
+
+====================================  =======  ===========  ================  ================
+Corner                                XMP5     XM2 at rest  XM2 after fall    XM3 after fall
+====================================  =======  ===========  ================  ================
+tt                                    0.406 V  0.190 V      0.155 V           0.456 V
+ss_hot                                0.246 V  0.181 V      0.141 V           0.307 V
+ss_cold                               0.392 V  0.210 V      0.172 V           0.316 V
+ff_cold                               0.569 V  0.205 V      0.175 V           0.610 V
+ff_cold at 85 C                       0.395 V  0.163 V      0.133 V           0.555 V
+ss, 1.7 V, -40 C, low passives        0.367 V  0.167 V      0.138 V           0.272 V
+ff, 1.7 V, 85 C, low passives         0.226 V  0.146 V      0.117 V           0.382 V
+ff, 1.7 V, 85 C, high passives        0.267 V  0.216 V      0.176 V           0.457 V
+ff, 1.9 V, -40 C, high passives       0.595 V  0.247 V      0.208 V           0.655 V
+====================================  =======  ===========  ================  ================
+
+XM2's margin trades against the supply step. fold follows a VDD step through vcn's cap to
+VDD, and nearer its vdsat XM2's output conductance turns that into current. At ss_hot the
+supply_step charge rose from 431 e with fold at 0.73 V to 451 e with fold at 0.60 V, and read
+441 e at 0.64 V and 435 e at 0.68 V (supply_step bench, scratch resistor lengths). With vcn's
+cap to ground it was 658 e. The resistor is set so that XMP5 keeps 0.2 V at the crossings,
+and the step gives 444 e at ss_hot (supply_step bench).
+
+pa's headroom at the 20 fC peak fell by 5 to 11 mV, since XM1's larger Vsd raises the input's
+level: 0.360 V at tt against 0.368 V, 0.365 V at ss_hot and 0.363 V at ff_cold (levels bench).
+vgf at ss, 1.7 V and -40 C with low passives rose from 0.194 to 0.205 V. The project's row
+levels_cascode_source holds XMP5's margin to 0.2 V.

@@ -19,9 +19,17 @@ XMP3 vbnd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMB1 vbnd vbnd vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=8 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ the sink's length; 3.2 um for 240 uA, since the diode sits 0.3 V above the sink's drain
 XMP4 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ the load's size, for 10 uA and a low saturation voltage
 XMB2 vbpd vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP5 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
-XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two Vgs, so the fold node sits near 0.7 V; large for their flicker noise on vcn
-XMB4 nc nc vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP8 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=11.6 pd=84 ps=84 $ near weak inversion, so that XMP5 saturates within about 0.1 V
+XMB10 vbc vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 uA
+XMP5 vcn vbc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=11.6 pd=84 ps=84
+* vcn is one Vgs at the cascode's density above nc, so fold sits near nc. nc is XMP5's
+* current, PTAT like the reference's, in a resistor of XRS's kind, so it rises with the
+* sink's saturation voltage when hot and still leaves XMP5 saturated below vdd.
+XMB3 vcn vcn nc vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRB1 nc nb1 vss sky130_fd_pr__res_high_po w=0.35 l=45 $ four of about 46 kOhm
+XRB2 nb1 nb2 vss sky130_fd_pr__res_high_po w=0.35 l=45
+XRB3 nb2 nb3 vss sky130_fd_pr__res_high_po w=0.35 l=45
+XRB4 nb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 
 XG vbnd vbpd vbn vbp rst vdd vss bias_gate_filter
 XFC vcn vcnf rst vdd vss bias_rc_filter
