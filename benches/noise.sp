@@ -42,18 +42,47 @@ let volts_per_electron = (pulse_base - pulse_peak)/(10e-15/1.602e-19)
 echo "peak_mv = $&peak_mv"
 set pulse_plot = $curplot
 
-* OUTPUT NOISE, 1 KHZ TO 100 MHZ
+* OUTPUT NOISE TO CONVERGENCE
+* .noise integrates only up to its stop frequency, so the stop moves up a decade at a time
+* from 10 MHz until the ENC grows by less than 1 e over the last decade. Without that by
+* 1 THz the bench gives no ENC. The output node's own kT/C keeps adding about 2 e a decade up
+* to 10 GHz.
 * The save lists of the transients would leave .noise with no data, so they are cleared.
 * One summary point a frequency puts each device's integrated share in the noise2 plot,
 * which is written out for the breakdown.
+* The loop keeps its state in variables, since each run of .noise makes a new current plot.
 delete all
-noise v(out) INZ dec 50 1k 100meg 1
-let noise_uv_rms = onoise_total*1e6
-let enc_e = onoise_total/{$pulse_plot}.volts_per_electron
-let leakage_uv_rms = onoise_total_dleak*1e6
-echo "noise_uv_rms = $&noise_uv_rms"
-echo "enc_e = $&enc_e"
-echo "leakage_uv_rms = $&leakage_uv_rms"
-print all > noise_contributions.txt
+set enc_stop = 1e7
+set enc_below = 0
+set enc_converged = 0
+repeat 6
+  noise v(out) INZ dec 50 1k $enc_stop 1
+  set enc_ran = $enc_stop
+  let enc_here = onoise_total/{$pulse_plot}.volts_per_electron
+  let enc_decade_change_e = enc_here - $enc_below
+  echo "enc to $enc_ran Hz: $&enc_here e"
+  if abs(enc_decade_change_e) < 1
+    set enc_converged = 1
+    break
+  end
+  set enc_below = "$&enc_here"
+  let enc_next = $enc_stop * 10
+  set enc_stop = "$&enc_next"
+end
+
+if $enc_converged = 1
+  let noise_uv_rms = onoise_total*1e6
+  let enc_e = enc_here
+  let enc_stop_mhz = $enc_ran / 1e6
+  let leakage_uv_rms = onoise_total_dleak*1e6
+  echo "noise_uv_rms = $&noise_uv_rms"
+  echo "enc_e = $&enc_e"
+  echo "enc_stop_mhz = $&enc_stop_mhz"
+  echo "enc_decade_change_e = $&enc_decade_change_e"
+  echo "leakage_uv_rms = $&leakage_uv_rms"
+  print all > noise_contributions.txt
+else
+  echo "noise: the ENC still grows by $&enc_decade_change_e e over the decade to $enc_ran Hz, so it is not given"
+end
 .endc
 .end

@@ -413,3 +413,37 @@ pa's headroom at the 20 fC peak fell by 5 to 11 mV, since XM1's larger Vsd raise
 level: 0.360 V at tt against 0.368 V, 0.365 V at ss_hot and 0.363 V at ff_cold (levels bench).
 vgf at ss, 1.7 V and -40 C with low passives rose from 0.194 to 0.205 V. The project's row
 levels_cascode_source holds XMP5's margin to 0.2 V.
+
+ENC past the noise run's stop (band limit open)
+-----------------------------------------------
+The noise bench stopped .noise at 100 MHz, where the integral still grew. At tt the ENC read
+208 e to 10 MHz, 230 e to 100 MHz, 241 e to 1 GHz, 243 e to 10 GHz and 243 e to 100 GHz, and at
+ss_hot 224, 253, 270, 272 and 273 e (noise bench, the cascode level above). The shaper
+amplifier's input noise sees a noise gain near 4, set by the capacitance of Cd and the array
+at x against Csh, up to the loop's crossover at 13 to 22 MHz. Above 1 GHz the output node's
+own kT/C still adds about 2 e a decade. The bench now raises the stop a decade at a time
+from 10 MHz and gives the ENC only once it grows by less than 1 e over the last decade. It
+converges at 100 GHz at every corner: 243.3 e at tt, 272.7 e at ss_hot, 215.7 e at ss_cold and
+219.6 e at ff_cold, within 0.7 e of the ENC to 10 GHz.
+
+Two band limits were tried, each at the four corners:
+
+- A Miller capacitor of 1 pF with 1 pF at the output. The loop's crossover fell to 4.5 to
+  9 MHz, and the ENC to 208 e at tt and 220 e at ss_hot. A supply step then passed more
+  easily, 450 e at ss_hot (supply_step bench), and the pulse peaked at 590 ns there (pulse
+  bench).
+- A pole outside the loop, about 5 kOhm from the amplifier to out with 2 pF to ground. The
+  ENC fell to 203 e at tt and 213 e at ss_hot, converged at 1 GHz, and the loop's phase margin
+  rose to 80.3 deg at ff_cold, since the resistor isolates the comparator's caps. The supply
+  step fell to 428 e at ss_hot, and the peak came 31 to 40 ns later (586 ns at ss_hot, 625 ns
+  at ff, 1.7 V and 85 C with high passives).
+
+Neither was kept. The model reads Csh from the shaper's feedback admittance at 250 kHz seen
+at out, and an output pole of time constant tau adds tau/Rsh to it, about 3% with 5 kOhm. The
+model's peak then fell by that against the transistors' (-0.04% at tt against 2.42%), its
+INL at ff_cold rose to 1.089% against 1% (model bench), and the planted Miller-capacitor
+fault gave 1.98% at tt in place of 4.68%. With 2.5 kOhm the INL held (0.985%) and the ENC at
+ss_hot was 221 e, but the fault read 2.94, 1.80, 1.69 and 0.30% at tt, ss_hot, ss_cold and
+ff_cold, so no corner caught it (model bench). The output pole can land once the model
+reads Csh at the amplifier's own output, or holds the pole. The Miller capacitor itself
+cannot change while the fault's patch stands on its line.
