@@ -608,10 +608,12 @@ Two band limits were tried, each at the four corners:
 
 Neither was kept. The model reads Csh from the shaper's feedback admittance at 250 kHz seen
 at out, and an output pole of time constant tau adds tau/Rsh to it, about 3% with 5 kOhm. The
-model's peak then fell by that against the transistors' (-0.04% at tt against 2.42%), its
-INL at ff_cold rose to 1.089% against 1% (model bench), and the planted Miller-capacitor
-fault gave 1.98% at tt in place of 4.68%. With 2.5 kOhm the INL held (0.985%) and the ENC at
-ss_hot was 221 e, but the fault read 2.94, 1.80, 1.69 and 0.30% at tt, ss_hot, ss_cold and
-ff_cold, so no corner caught it (model bench). The output pole can land once the model
-reads Csh at the amplifier's own output, or holds the pole. The Miller capacitor itself
-cannot change while the fault's patch stands on its line.
+model's peak then fell by that against the transistors' (-0.04% at tt against 2.42%), and its
+INL at ff_cold rose to 1.089% against 1% (model bench). With 2.5 kOhm the INL held (0.985%)
+and the ENC at ss_hot was 221 e. A third attempt, on the shorter R1 of the INL at the cold
+corners, kept 5 kOhm and 2 pF, read Csh at the amplifier's own output and gave the model the
+filter's pole, with its time constant from an AC run of the shaper deck. The ENC was 199 e at
+tt and 209 e at ss_hot, converged at 1 GHz, and the shaper's phase margin was 80.2 deg at
+ff_cold, but the model's peak read 2.70% high at tt and 2.98% at ss_hot, against -0.51% and
+2.83% without the filter, which left 0.02% to the specification's 3% (model bench). The
+shaper stays without a band limit, and the open list carries it.
