@@ -238,3 +238,102 @@ the bench named, on the extracted core unless the schematic is named.
        (design notes).
      - linearity bench, rows inl_corners and gain_20fc at every corner: ff_cold open at
        1.03%.
+
+Review of the built channel
+---------------------------
+
+The channel was read again with every part of the specification built: its netlists, layout
+script, model and the reports of a whole clean-clone sign-off run, with single-corner runs on
+the extracted core. The cases below are the faults that reading found. Figures are from
+single-corner ``signoff sim`` runs of the bench named, on the extracted core, unless the whole
+sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - The search's trial lasted 24 cycles, not the specification's 20 us, and nothing listed
+       the departure. inject's fall drives pa below the input, and the units' reverse tail
+       was still in the next trial.
+     - departs from the specification
+     - 20-cycle trials, with inject falling at the read, 13 us ahead of the next hold. A slow
+       fall of inject cannot keep pa above the input within a trial and measured worse
+       (design notes, trial of 20 cycles).
+     - logic bench, row logic_trial_period: 20 us. channel bench at every corner: no wrong
+       decision, balance distance -0.43 to -0.04 code, tail 0.08 to 0.17%.
+   * - The decay constant's stated bound (n UT / I) was wrong. With the return near the
+       input's level the unit gives at most (Vpa - Vin)/I, and a T beats that only when its
+       shunt arm carries little DC current.
+     - misses the specification's circuit
+     - Bound corrected against the decay and levels benches at every corner. A fourth
+       attempt returned the shunt arms at Mf's middle node through a slow servo: 4.72 to
+       12.2 us, a spread of 2.59 against the window's 1.86. The row stands out of reach with
+       four attempts' records. The decay bench prints the constant at 0.3, 1 and 3 nA.
+     - decay bench, row decay_constant: open, 2.54 to 5.64 us; 5.72, 3.96 and 2.30 us at
+       0.3, 1 and 3 nA at tt.
+   * - The trim segments are not common-centroid: bit 0 sits 8 columns off the centre, bits
+       1, 2 and 3 two, two and one, and the fixed half 8.
+     - departs from the specification
+     - Open: the array is to be drawn again with every segment split about Mf. The README
+       states the placement as it is.
+     - open list, segments_common_centroid.
+   * - The model agrees with the transistors only at the 10 fC peak; at 20 fC it reads up to
+       4.12% high over mismatch.
+     - the model misleads chip simulations
+     - Open: the model is to take the amplifier's bandwidth from an AC run and fit the units
+       over the trial's 5 us.
+     - open list, model_peak_20fc.
+   * - The comparator's offset, about 2 codes, and not the step, sets the trim's resolution
+       over mismatch.
+     - limits the main figure over mismatch
+     - Reported as a row; an offset-cancelled search is later work.
+     - comparator_codes bench, row comparator_offset_codes: 2.02 codes sigma over ten
+       samples at tt.
+   * - The leakage range was stated from tt alone; at ss_hot with 3 nA pa's headroom is
+       0.302 V.
+     - overstates the datasheet
+     - ``make leakage-range`` runs every locked corner with the channel, pulse and levels
+       benches, and the datasheet states the range that holds at every corner.
+     - make leakage-range (record).
+   * - The cascode level's source XMP5 left saturation at every corner, carrying 1.38 uA in
+       place of 2.5 uA at ss_cold.
+     - margin gone at the corners
+     - XMP5 near weak inversion from a diode of its own size, and vcn one cascode Vgs above a
+       PTAT drop in res_high_po (design notes).
+     - levels bench, row levels_cascode_source: 0.246 to 0.569 V at the corners, 0.226 V at
+       the worst crossing.
+   * - The input picks up digital edges: bitb0 puts 4.4 fC onto in, bitb1 5.6 fC onto x, and
+       the link to the input device is not drawn.
+     - injects charge into the input
+     - Open: shields, separated trim nets and the drawn link, with the array drawn again.
+     - open list, quiet_input.
+   * - supply_step passed by 19 e at ss_hot on in's capacitance to vss, and the VDD pad is the
+       input's reference.
+     - margin rests on a parasitic
+     - Open: the input's reference is to get a pin of its own. The shorter R1 and the new
+       cascode level leave 394 e at ss_hot.
+     - supply_step bench: 312 e at tt and 394 e at ss_hot.
+   * - The reset test made comp known at release, so a read before the first decision went
+       unseen.
+     - hides a logic fault
+     - comp stays unknown until the first strobed rising edge. A strobe moved one step late
+       (scratch copy) gives 5 unknown outputs.
+     - reset test, row logic_reset: 0 unknown outputs.
+   * - ENC depended on where .noise stopped, and the shaper's input pair gives a shelf of 70 to
+       90 nV/sqrt(Hz) from 3 to 20 MHz.
+     - understates ENC
+     - The noise bench raises its stop a decade at a time and gives the ENC once it moves by
+       less than 1 e over a decade. Three band limits were tried and none kept (design
+       notes); the open list carries it.
+     - noise bench, rows enc and enc_stretch, converged at 100 GHz.
+   * - Text that no run supports: 8.25 fixed units in the block diagram, the shaper's 300
+       and 860 ns, XMB7's 3.7 nA, the README's worst residual.
+     - misleads a reader
+     - The fixed part is now 8.25 units, the shaper's comment gives 182 and 661 ns as drawn,
+       XMB7's 12.6 nA is from the operating point, and the README's results follow the whole
+       run that it names.
+     - reading.
