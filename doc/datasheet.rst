@@ -159,7 +159,7 @@ plots).
 Power-up trim
 -------------
 
-After its reset the trim logic waits 60 cycles and then makes five trials of 24 cycles each,
+After its reset the trim logic waits 60 cycles and then makes five trials of 20 cycles each,
 one for each bit from trim4 down, starting at code 16. One test charge is sent in the wait, on
 the steps of a trial that ends where the first one starts, and no decision is taken on it. The
 first trial then follows the opposite tail of an earlier fall of inject, as every later one
@@ -167,7 +167,8 @@ does.
 
 A trial compares the shaper output just before a 20 fC test charge with the output 5 us after
 it. The bit under test is kept when the tail is positive, and the search ends after the fifth
-trial with done high and both switches open. done rose 164 us after the logic left its reset (channel bench at tt, make plots).
+trial with done high and both switches open, 148 us after the logic leaves its reset (channel
+bench at tt, done at 188 us with the reset released at 40 us).
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +186,7 @@ trial with done high and both switches open. done rose 164 us after the logic le
    * - 8
      - The logic reads comp, keeps or clears the bit and sets the next one. strobe and
        inject fall, and hold and sample rise unless the search has ended.
-   * - 9 to 23, 0
+   * - 9 to 19, 0
      - Both caps track out while the tail of inject's fall settles.
 
 .. list-table::
@@ -225,12 +226,12 @@ tail at the found code stayed within 0.56% of the peak (whole sign-off run).
 
 The power-up trim must run with the detector dark, and asserting rst_n and releasing it starts
 the search again. A detector hit adds its own pulse to the trial that it falls in. With 1 fC
-2 us before the first trial's sample at tt, the comparator held -4.21 mV in that trial in
-place of -0.69 mV. That trial clears trim4 at tt and the hit's pulse has the same sign, so the
-search still found code 14, 0.67 code from balance, with a residual tail of -0.058%, as without
-the hit. The same hit 2 us before the second trial's sample left 0.22 mV of the 3.19 mV on
-which the decision for trim3 rests, and that decision held (``make detector-hit`` at tt, and
-with HIT_TRIAL=2 for the second trial).
+2 us before the first trial's sample at tt, the comparator held -5.36 mV in that trial in
+place of -0.79 mV. That trial clears trim4 at tt and the hit's pulse has the same sign, so the
+search still found code 15, with a residual tail of 0.153%, as without the hit. The same hit
+2 us before the second trial's sample left 0.78 mV of the 4.76 mV on which the decision for
+trim3 rests, and that decision held (``make detector-hit`` at tt, and with HIT_TRIAL=2 for the
+second trial). A hit of the opposite effect, or a larger one, turns a bit.
 
 .. figure:: code_sweep.png
 
