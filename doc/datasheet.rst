@@ -231,7 +231,8 @@ place of -0.79 mV. That trial clears trim4 at tt and the hit's pulse has the sam
 search still found code 15, with a residual tail of 0.153%, as without the hit. The same hit
 2 us before the second trial's sample left 0.78 mV of the 4.76 mV on which the decision for
 trim3 rests, and that decision held (``make detector-hit`` at tt, and with HIT_TRIAL=2 for the
-second trial). A hit of the opposite effect, or a larger one, turns a bit.
+second trial). Since 1 fC took 3.98 mV of that margin, a hit of about 1.2 fC there would turn
+the decision.
 
 .. figure:: code_sweep.png
 
