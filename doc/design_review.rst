@@ -299,6 +299,13 @@ sign-off run is named.
      - ``make leakage-range`` runs every locked corner with the channel, pulse and levels
        benches, and the datasheet states the range that holds at every corner.
      - make leakage-range (record).
+   * - A detector hit during the power-up search corrupts a trial: a 1 fC pulse still
+       exceeds a code 3.7 us later.
+     - breaks the trim in beam
+     - The datasheet's rule: the trim runs with the detector dark, and rst_n starts it
+       again. A majority of trials is later work.
+     - make detector-hit at tt (record): with 1 fC 2 us before the first or the second
+       trial's sample the search still found code 15.
    * - The cascode level's source XMP5 left saturation at every corner, carrying 1.38 uA in
        place of 2.5 uA at ss_cold.
      - margin gone at the corners
