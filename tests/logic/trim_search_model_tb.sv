@@ -6,7 +6,7 @@ module trim_search_model_tb;
 
     localparam real PERIOD = 1000.0;            // ns, 1 MHz
     localparam real UNIT_CODES = 8.0;           // codes in one feedback unit
-    localparam real FIXED_UNITS = 8.75;
+    localparam real FIXED_UNITS = 8.25;
 
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
@@ -194,7 +194,7 @@ module trim_search_model_tb;
         $display("nominal balance at code %.2f, %.3f mV a code", balance, step * 1e3);
 
         // CASES
-        // scale = 1 + (balance - wanted - 0.5) / (8 codes a unit * 8.75 fixed units)
+        // scale = 1 + (balance - wanted - 0.5) / (8 codes a unit * 8.25 fixed units)
         run_case("middle", 1.0 + (balance - 15.5) / (UNIT_CODES * FIXED_UNITS), 0.0, 15);
         run_case("true code 0", 1.0 + (balance - 0.5) / (UNIT_CODES * FIXED_UNITS), 0.0, 0);
         run_case("true code 1", 1.0 + (balance - 1.5) / (UNIT_CODES * FIXED_UNITS), 0.0, 1);
