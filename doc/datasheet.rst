@@ -1,7 +1,7 @@
 Channel datasheet
 =================
 
-The channel amplifies the charge of a 2 pF PIN diode with up to 10 nA of leakage and shapes it
+The channel amplifies the charge of a 2 pF PIN diode with 1 nA of leakage and shapes it
 into a CR-RC pulse that peaks about 0.5 us after the charge. A folded-cascode preamplifier
 integrates the charge on Cf (100 fF), and its feedback unit Mf, a T of three lvt PMOS in
 triode, discharges Cf. A pole-zero network cancels the slow decay that Mf leaves. Its
@@ -89,7 +89,7 @@ Supplies and bias
    * - Temperature
      - -40 to 85 C
    * - Detector
-     - 2 pF with 1 nA of leakage, up to 10 nA (see the leakage range)
+     - 2 pF with 1 nA of leakage; the trim holds to 3 nA (see the leakage range)
    * - Clock
      - 1 MHz
    * - Test pulse level (vtp)
@@ -297,52 +297,68 @@ about 12%, and the leakage's shot noise about 10%.
 Leakage range
 -------------
 
-The channel is specified to 10 nA of detector leakage. The range is the largest leakage at
-which every corner keeps the found code, the residual tail, the search's decisions, its
-distance from balance, the gain and pa's headroom within their rows (``make leakage-range``,
-the channel, pulse and levels benches at each leakage). The production trim of tsel and gsel
-must run at the detector's operating leakage, because the leakage moves pa's level and with it
-the gain. The table below comes from an earlier form of that record, which ran the whole
-channel at tt alone, trimmed by its own logic, at five leakages.
+The channel is specified to the specification's 1 nA of detector leakage. The range is the
+largest leakage at which every corner keeps the found code, the residual tail, the search's
+decisions, its distance from balance, the gain and pa's headroom within their rows, with the
+production trim of tsel and gsel run at that same leakage, as a tester must run it at the
+detector's operating leakage, since the leakage moves pa's level and with it the gain. The
+table gives the spread over tt, ss_hot, ss_cold and ff_cold at each leakage, and the least
+headroom above a 20 fC peak (``make leakage-range`` on the circuit of 2044675, the channel,
+pulse and levels benches at each leakage).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 20 22 26
+   :widths: 12 14 14 16 16 16 12
 
    * - Leakage
      - Found code
      - Wrong decisions
-     - Distance from balance
+     - Distance from balance, codes
      - Residual tail
+     - Gain, mV/fC
+     - Least headroom
    * - 1 nA
-     - 14
+     - 15 to 16
      - 0
-     - -0.67 code
-     - -0.06%
+     - -0.45 to -0.08
+     - 0.08 to 0.20%
+     - 18.8 to 21.5
+     - 0.361 V
    * - 3 nA
-     - 18
+     - 17 to 18
      - 0
-     - -0.06 code
-     - -0.08%
+     - -0.92 to 0.14
+     - -0.05 to 0.15%
+     - 19.1 to 22.2
+     - 0.299 V
    * - 10 nA
-     - 22
-     - 0
-     - -0.31 code
-     - 0.07%
+     - 17 to 31
+     - 4 at ss_cold
+     - up to 10.5
+     - -0.51 to 0.07%
+     - 20.0 to 23.6
+     - 0.180 V
    * - 30 nA
-     - 15
-     - 1
-     - -14 codes
-     - 0.15%
+     - 0 to 31
+     - 2 to 5
+     - up to 44
+     - down to -3.57%
+     - 14.0 to 25.2
+     - 0.052 V
    * - 100 nA
-     - 21
+     - 26 to 31
      - 0
-     - 2.9 codes
+     - not read
      - no pulse
+     - no pulse
+     - 0.022 V
 
-At 30 nA the shaper output rests at 0.45 V rather than 1.19 V. The production trim then takes
-another tsel, and the search makes a wrong decision and ends far from balance, although the
-tail is still small. At 100 nA out sits near ground and the channel gives no pulse.
+At 3 nA the search trims at every corner and the gain stays in its window, but pa keeps only
+0.299 to 0.321 V above a 20 fC peak at tt, ss_hot and ff_cold against the 0.35 V that the
+levels row asks, so the full charge range holds at 1 nA alone. At 10 nA the search makes four
+wrong decisions at ss_cold and ends at code 31, and the gain at ff_cold leaves its window. From
+30 nA the output moves far from its rest and the search fails at the slow corners, and at
+100 nA out sits near ground and the channel gives no pulse.
 
 Model
 -----

@@ -144,16 +144,12 @@ every corner keeps the found code, the residual tail, the search's decisions, it
 balance, the gain and pa's headroom within their rows, with the production trim of tsel and
 gsel run at that same leakage, as the tester must run it at the detector's operating leakage.
 
-The range stated today comes from the target's earlier form, which ran the channel at tt alone.
-Up to 10 nA it trimmed with no wrong decision, within 0.7 code of balance, and the residual
-tail stayed within 0.08% (codes 14, 18 and 22). At 30 nA the shaper's output rests at 0.45 V in
-place of 1.19 V, the production trim takes another tsel, and the search makes a wrong decision
-and ends far from balance, although the tail still reads 0.15%. At 100 nA the output sits near
-ground and the channel gives no pulse. The channel is therefore specified to 10 nA of leakage.
-A run of the new target at ss_hot alone with 1 and 3 nA, on the circuit of 732ded2, left pa
-0.370 and 0.302 V of headroom against the levels row's 0.35 V, with codes 13 and 17, no wrong
-decision and tails of -0.11 and -0.13%, so 10 nA does not hold at ss_hot and the run at every
-corner sets the range.
+A run on the circuit of 2044675 sets the range at the specification's 1 nA, where every corner
+holds every row. At 3 nA the search still trims at every corner, with no wrong decision, within
+0.92 code of balance and a tail within 0.15%, and the gain stays in its window, but pa keeps
+only 0.299 to 0.321 V above a 20 fC peak at tt, ss_hot and ff_cold. At 10 nA the search makes
+four wrong decisions at ss_cold and the gain reads 23.6 mV/fC at ff_cold. The datasheet gives
+the table.
 
 ## Crossings
 
