@@ -298,7 +298,9 @@ sign-off run is named.
      - overstates the datasheet
      - ``make leakage-range`` runs every locked corner with the channel, pulse and levels
        benches, and the datasheet states the range that holds at every corner.
-     - make leakage-range (record).
+     - make leakage-range (record): every row holds at 1 nA at every corner; at 3 nA the
+       trim holds but pa keeps 0.299 V above a 20 fC peak; at 10 nA four wrong decisions at
+       ss_cold.
    * - A detector hit during the power-up search corrupts a trial: a 1 fC pulse still
        exceeds a code 3.7 us later.
      - breaks the trim in beam
