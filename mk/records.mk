@@ -23,10 +23,11 @@ leakage-range: logic layout
 # run even where one misses a row
 CROSSING_CORNERS = ss_cold_passives_low ff_hot_low_supply ff_hot_passives_high ff_cold_passives_high
 CROSSING_BENCHES = startup levels preamp_loop shaper_loop buffer_loop comparator pulse
+CROSSING_JOBS = 4
 
 crossings: logic layout
 	status=0; for corner in $(CROSSING_CORNERS); do \
-	  signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+	  signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/records/crossings/$$corner || status=$$?; \
 	done; \
 	cat build/records/crossings/*/spec/values.csv; exit $$status
