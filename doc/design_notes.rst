@@ -103,7 +103,8 @@ We made four attempts, each on a scratch copy:
   systematic offset and vret's offset from the input across Rc, about 1 nA, and the constant
   read 4.69 us at tt. A servo loop of some 6 us followed the middle node within the tail and
   cut it short, with an undershoot near 20 us; the loop must be some hundreds of
-  microseconds, which then needs a fast mode while pa settles after reset.
+  microseconds (on the scratch copy by an oversized integrating cap), which then needs a fast
+  mode while pa settles after reset.
 
 The fourth attempt shows why the row is out of reach with this bias. In the channel its
 constant spreads by a factor of 2.59 between ss_hot and ff_cold, where the row allows
