@@ -291,8 +291,8 @@ sign-off run is named.
        over mismatch.
      - limits the main figure over mismatch
      - Reported as a row; an offset-cancelled search is later work.
-     - comparator_codes bench, row comparator_offset_codes: 2.02 codes sigma over ten
-       samples at tt.
+     - comparator_codes bench, row comparator_offset_codes: 1.12 codes sigma over ten
+       samples at tt (whole sign-off run of 2044675).
    * - The leakage range was stated from tt alone; at ss_hot with 3 nA pa's headroom is
        0.302 V.
      - overstates the datasheet

@@ -85,54 +85,57 @@ the core's own charge-gain row, and the channel's rows run on the extracted core
 
 ## Results
 
-Figures from a whole `signoff run signoff/channel.toml` (`.ci/run` on a clean clone of 0ea2284, 27 min), with the core simulated
-from its extraction and bias, shaper and comparator as schematics. signoff prints these rows as
-"on the schematic", since not every block is extracted; its notes name the blocks that stay
-schematic. Mismatch samples are fixed-seed at tt. The full table is
+Figures from a whole `signoff run signoff/channel.toml` (`.ci/run` on a clean clone of 2044675), with the
+core simulated from its extraction and bias, shaper and comparator as schematics. signoff
+prints these rows as "on the schematic", since not every block is extracted; its notes name the
+blocks that stay schematic. Mismatch samples are fixed-seed at tt. The full table is
 build/signoff/channel/spec/table.md after a run, and signoff/pending lists what is open.
 `signoff run signoff/core.toml` passes DRC, LVS, extraction and the core's charge-gain row
-(7.66 to 9.74 mV/fC against 7.3 to 10.7).
+(CORE_GAIN against 7.3 to 10.7).
 
 | Row | Limit | Result | Margin |
 |---|---|---|---|
-| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | -0.06 % at tt | 1.44 % |
-| Residual tail with the found code, every corner | -1.5 to 1.5 % | -0.45 % at ss_cold | 1.05 % |
-| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | -0.56 % | 0.94 % |
-| Found code, every corner / 10 mismatch samples | 1 to 30 | 13 to 16 / 8 to 21 | 7 codes |
-| Untrimmed tail at code 0 (reported) | none | 1.60 to 1.87 % | |
-| Conversion gain, every corner | 17 to 23 mV/fC | 18.3 to 21.5 mV/fC | 1.3 mV/fC |
-| Peaking time, every corner | 400 to 650 ns | 503 to 546 ns | 103 ns |
-| ENC at tt and ss_hot, estimate from .noise | 450 e rms (stretch 300) | 229 and 252 e rms | 48 e to the stretch |
-| INL over 1 to 20 fC, tt / 5 mismatch samples | 1 % | 0.63 % / 0.67 % | 0.33 % |
-| Power at tt, comparator clocked | 0.9 mW | 0.75 mW | 0.15 mW |
+| Residual tail after the on-chip trim, 10 fC, typical (function) | -1.5 to 1.5 % | 0.15 % at tt | 1.35 % |
+| Residual tail with the found code, every corner | -1.5 to 1.5 % | 0.08 to 0.20 %, 0.20 % at ss_cold | 1.30 % |
+| Residual tail, 10 mismatch samples | -1.5 to 1.5 % | -0.30 to 0.40 % | 1.10 % |
+| Found code, every corner / 10 mismatch samples | 1 to 30 | 15 to 16 / 9 to 17 | 8 codes |
+| Untrimmed tail at code 0 (reported) | none | 1.84 to 2.26 % | |
+| Conversion gain, every corner | 17 to 23 mV/fC | 18.8 to 21.5 mV/fC | 1.5 mV/fC |
+| Peaking time, every corner | 400 to 650 ns | 455 to 523 ns | 55 ns at ff_cold |
+| ENC at tt and ss_hot, estimate from .noise to convergence | 450 e rms (stretch 300) | 238 and 266 e rms | 34 e to the stretch |
+| INL over 1 to 20 fC, tt / 5 mismatch samples | 1 % | 0.50 % / 0.58 % | 0.42 % |
+| Power at tt, comparator clocked | 0.9 mW | 0.76 mW | 0.14 mW |
 | Comparator offset, sigma of 30 samples | 1.5 mV | 0.95 mV | 0.55 mV |
-| Preamplifier loop phase margin, every corner | 60 deg | 92.7 deg | 32.7 deg |
+| Preamplifier loop phase margin, every corner | 60 deg | 91.8 deg | 31.8 deg |
 | Shaper loop phase margin, every corner | 60 deg | 66.8 deg at ff_cold | 6.8 deg, thin |
 | Bias buffers' phase margin, every corner | 60 deg | 89.6 deg | 29.6 deg |
-| Start-up after the supply ramp, every corner | 10 us | 9.37 us at ss_cold | 0.63 us, thin |
+| Start-up after the supply ramp, every corner | 10 us | 9.07 us at ss_cold | 0.93 us, thin |
+| Model's INL over 1 to 20 fC, every corner | 1 % | 0.27 to 0.95 %, 0.95 % at ff_cold | 0.05 %, thin |
+| Model's 10 fC peak against the transistors', every corner / 5 mismatch samples | -3 to 3 % | -0.51 to 2.83 % / -1.22 to -0.14 % | 0.17 % at ss_hot, thin |
+| Model's baseline shift at 100 kHz, every corner (stretch) | 2 % | 0.039 to 0.176 % | 1.82 % |
+| Logic testbench, failures in 10 cases | 0 | 0 | met |
+| Reset test, unknown outputs | 0 | 0 | met |
+| Flow: route violations / worst setup / worst hold slack (fast library) | 0 / 0 / 0 ns | 0 / 247.8 / 0.25 ns | 0.25 ns hold, thin |
 
 The project's own rows:
 
 | Row | Limit | Result | Margin |
 |---|---|---|---|
-| Comparator's held error, trial bench, every corner | 0.1 mV | 0.019 mV | 0.081 mV |
-| Search: wrong decisions / distance from balance, every corner | 0 / -1 to 1 code | 0 / -0.84 code at ff_cold | 0.16 code, thin |
-| Code step, every corner | 0.1 LSB | 0.068 LSB at ss_hot | 0.032 LSB |
-| Code sweep largest step off the mean, every corner | 50 % | 32 % at ss_cold | 18 % |
-| vgf, every corner | 0.2 V | 0.235 V at ss_cold | 35 mV, thin |
-| pa headroom at a 20 fC peak, every corner | 0.35 V | 0.368 V at tt | 18 mV, thin |
-| pa headroom at ff, 1.9 V, 85 C | 0.35 V | 0.22 V | open |
-| INL at the found code, every corner / ff, 1.9 V, 85 C | 1 % | 1.03 % at ff_cold / 0.31 % | open at ff_cold |
-| Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 18.6 to 22.3 mV/fC | 0.7 mV/fC |
-| Charge from a 1 mV supply step, every corner | 450 e | 431 e at ss_hot | 19 e, thin |
-| Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.5 to 5.6 us | open |
-| Model's INL over 1 to 20 fC, every corner | 1 % | 0.39 to 0.99 %, 0.99 % at ff_cold | 0.01 %, thin |
-| Model's 10 fC peak against the transistors', every corner / 5 mismatch samples | -3 to 3 % | 1.02 to 2.72 % / 2.06 to 2.94 % | 0.06 %, thin |
-| Model's baseline shift at 100 kHz, every corner (stretch) | 2 % | 0.012 to 0.072 % | 1.93 % |
+| Comparator's held error, trial bench, every corner | 0.1 mV | 0.031 mV at ss_hot | 0.069 mV |
+| Search: wrong decisions / distance from balance, every corner | 0 / -1 to 1 code | 0 / -0.45 code at ss_hot | 0.55 code |
+| Trial period of the search, logic testbench | exactly 20 us | 20 us | met |
+| Comparator offset in codes, sigma of 10 samples (reported) | none | 1.12 codes | |
+| Code step, every corner | 0.1 LSB | 0.041 LSB at ss_hot | 0.059 LSB |
+| Code sweep largest step off the mean, every corner | 50 % | 31 % at ss_cold | 19 % |
+| vgf, every corner | 0.2 V | 0.255 V at ss_cold | 55 mV |
+| XMP5's Vsd less its vdsat, every corner | 0.2 V | 0.246 V at ss_hot | 46 mV |
+| pa headroom at a 20 fC peak, every corner | 0.35 V | 0.361 V at tt | 11 mV, thin |
+| pa headroom at ff, 1.9 V, 85 C | 0.35 V | 0.216 V | open, out of reach |
+| INL at the found code, every corner / ff, 1.9 V, 85 C | 1 % | 0.84 % at ff_cold / 0.63 % | 0.16 % |
+| Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 19.0 to 22.2 mV/fC | 0.75 mV/fC |
+| Charge from a 1 mV supply step, every corner | 450 e | 394 e at ss_hot | 56 e |
+| Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.53 to 5.63 us | open, out of reach |
 | Model's array, sum of bits against the full code, every corner | 0.5 % | 0.078 to 0.17 % | 0.33 % |
-| Logic testbench, failures in 10 cases | 0 | 0 | met |
-| Reset test, unknown outputs | 0 | 0 | met |
-| Flow: route violations / worst setup / worst hold slack | 0 / 0 / 0 ns | 0 / 247.8 / 0.25 ns | 0.25 ns hold, thin |
 
 ## Leakage range
 
