@@ -156,14 +156,15 @@ the table.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at ss, 1.7 V, -40 C with low passives, at ff,
-1.7 V, 85 C with low and with high passives, and at ff, 1.9 V, -40 C with high passives
-(records/crossings.toml). Single-corner runs of the levels, pulse, code_sweep, comparator_trial
-and channel benches at these crossings met every row but two: vgf is 0.194 V against 0.2 V at
-ss with low passives, and pa's headroom is 0.20 to 0.22 V at ff and 85 C, as in the open row
-for that corner. The trim's balance lies at codes 13.2 to 17.6 there. A whole run of the target
-after the last changes finished the ss crossing only (stability, start-up and levels, with the
-same vgf miss) and was not completed.
+`make crossings` runs each block's shortest bench (start-up, levels, the three loop benches,
+comparator and pulse) at ss, 1.7 V, -40 C with low passives, at ff, 1.7 V, 85 C with low and
+with high passives, and at ff, 1.9 V, -40 C with high passives (records/crossings.toml). A run
+on the circuit of 2044675 met every row but one: pa's headroom at a 20 fC peak is 0.20 to
+0.22 V at ff and 85 C, as in the open row for that corner. vgf is 0.213 V at ss with low
+passives, 13 mV above the project's 0.2 V. The channel and code_sweep benches at the same four
+crossings found codes 15, 14, 16 and 17 with no wrong decision, within 0.65 code of the
+search's balance and with tails within 0.13%, and the static balance lies at codes 14.7 to
+18.7.
 
 ## Use
 
