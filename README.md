@@ -91,7 +91,7 @@ prints these rows as "on the schematic", since not every block is extracted; its
 blocks that stay schematic. Mismatch samples are fixed-seed at tt. The full table is
 build/signoff/channel/spec/table.md after a run, and signoff/pending lists what is open.
 `signoff run signoff/core.toml` passes DRC, LVS, extraction and the core's charge-gain row
-(CORE_GAIN against 7.3 to 10.7).
+(7.64 to 9.66 mV/fC against 7.3 to 10.7).
 
 | Row | Limit | Result | Margin |
 |---|---|---|---|
