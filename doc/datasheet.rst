@@ -108,9 +108,9 @@ pulses come at 25 and 33 us, and the trim logic leaves its own reset at 40 us.
 
 The detector must return to vdd and be decoupled to vdd at the chip. The input follows the
 supply through the input device, and vref and vcn are filtered onto caps to vdd for the same
-reason, so that the whole channel moves with vdd. A 1 mV step of vdd then puts at most 431 e
+reason, so that the whole channel moves with vdd. A 1 mV step of vdd then puts at most 394 e
 into the channel at ss_hot, against the ENC limit of 450 e (supply_step row, whole sign-off
-run).
+run of 2044675).
 
 Production settings
 -------------------
@@ -253,17 +253,17 @@ Pulse response
    A 10 fC pulse at code 16 at each corner, after the production settings. The lower plot
    magnifies the tail (pulse bench, make plots).
 
-Over the corners the gain is 18.3 to 21.5 mV/fC and the peaking time 503 to 546 ns, after
-the production settings (gain and peaking rows, whole sign-off run). The INL over 1 to 20 fC
-is 0.63% at tt, and up to 1.03% at ff_cold at the code that the search finds, which is open
-against the project's 1% (inl and inl_corners rows, whole sign-off run).
+Over the corners the gain is 18.8 to 21.5 mV/fC and the peaking time 455 to 523 ns, after
+the production settings (gain and peaking rows, whole sign-off run of 2044675). The INL over
+1 to 20 fC is 0.50% at tt, and up to 0.84% at ff_cold at the code that the search finds
+(inl and inl_corners rows, same run).
 
 The rows hold for charges of 1 to 20 fC, and 20 fC is the largest charge for which the channel
-is specified. At 20 fC the gain stays within 18.6 to 22.3 mV/fC at every corner (gain_20fc
-row), and pa keeps 0.368 V of room above its peak at tt against the 0.35 V that the levels row
-asks (levels_headroom row, both from the whole sign-off run on a clean clone of 0ea2284). At
-8.5 mV/fC on pa that margin is worth about 2 fC, so the rows were not run beyond 20 fC. At ff,
-1.9 V and 85 C the room is 0.22 V, which is open.
+is specified. At 20 fC the gain stays within 19.0 to 22.2 mV/fC at every corner (gain_20fc
+row), and pa keeps 0.361 V of room above its peak at tt against the 0.35 V that the levels row
+asks (levels_headroom row, both from the whole sign-off run on a clean clone of 2044675). At
+8.5 mV/fC on pa that margin is worth about 1 fC, so the rows were not run beyond 20 fC. At ff,
+1.9 V and 85 C the room is 0.216 V, which is open.
 
 Layout
 ------
@@ -280,11 +280,12 @@ channel's rows run on that extraction (core run of the same clean clone).
 Noise
 -----
 
-ENC is an estimate from .noise around the idle operating point, integrated from 1 kHz to
-100 MHz at the output and referred to the input by the gain of a 10 fC pulse. The comparator
+ENC is an estimate from .noise around the idle operating point, integrated at the output from
+1 kHz to a stop that rises a decade at a time until the ENC moves by less than 1 e, and
+referred to the input by the gain of a 10 fC pulse. The comparator
 stays idle with both switches tracking, since ngspice has no periodic noise analysis. ENC is
-229 e rms at tt and 252 e rms at ss_hot with the 2 pF detector and 1 nA of leakage (enc row,
-whole sign-off run).
+238 e rms at tt and 266 e rms at ss_hot with the 2 pF detector and 1 nA of leakage, converged
+at 100 GHz (enc row, whole sign-off run of 2044675).
 
 .. figure:: noise_breakdown.png
 
@@ -406,17 +407,17 @@ at that code, and the baseline shift of a seeded 100 kHz Poisson train of 10 fC 
 baseline is sampled just before each pulse that follows 5 us with no pulse, so that it holds
 the far tails of all earlier pulses but not the main lobe of the last one.
 
-At tt the model's INL is 0.63%, its 10 fC peak lies 2.47% above the transistors' (20.36
-against 19.87 mV/fC) and its search ends at code 14, as the transistors' own does in the
-channel bench. Over the corners the INL is 0.39 to 0.99% and the peak error 1.02 to 2.72%, and
-over five mismatch samples at tt they are 0.55 to 0.83% and 2.06 to 2.94%. The baseline shift
-stays within 0.072% of the peak (whole sign-off run on a clean clone of 0ea2284). The INL at ff_cold (0.99%, where the transistors' own is 1.03%),
-the peak error at ss_hot and in the first mismatch sample are all within 0.3% of their limits,
-so those rows are a risk. The model is a little high at every corner: its pa and y run about
-1% above the transistors' through the pulse, and its summing node, which it holds ideal, adds
-the rest. The model knows nothing of the shaper amplifier beyond its DC transfer and its
-feedback at 250 kHz, so a slower amplifier is not followed. A planted fault with the Miller
-capacitor drawn at ten times its area shows it, and the agreement row catches it. A run of the model bench takes about 2.5 min at one corner.
+At tt the model's INL is 0.58%, its 10 fC peak lies 0.51% below the transistors' (19.65
+against 19.75 mV/fC) and its search ends at code 13, where the transistors' own ends at 15 in
+the channel bench, since the model overstates the opposite tail of inject's fall and its
+search's balance moves further below the static one (design notes, trial of 20 cycles). Over the corners the INL is 0.27 to
+0.95% and the peak error -0.51 to 2.83%, and over five mismatch samples at tt they are 0.42 to
+0.64% and -1.22 to -0.14%. The baseline shift stays within 0.18% of the peak (whole sign-off
+run on a clean clone of 2044675). The INL at ff_cold (0.95%, where the transistors' own is
+0.84%) and the peak error at ss_hot are within 0.2% of their limits, so those rows are a risk.
+The model knows nothing of the shaper amplifier beyond its DC transfer and its feedback at
+250 kHz, so a slower amplifier is not followed. A planted fault with the Miller capacitor
+drawn at ten times its area shows it, and the agreement row catches it. A run of the model bench takes about 2.5 min at one corner.
 
 The logic's testbench runs on parameters taken at tt (model/channel_model_tt.par, made by
 `make model-parameters`).
@@ -448,7 +449,7 @@ checks stand on it.
      - Run
    * - testbench cases and failures
      - 10 cases, 0 failures
-     - logic bench, run of 0ea2284
+     - logic bench, whole sign-off run of 2044675
    * - unknown outputs after reset
      - 0
      - reset bench
