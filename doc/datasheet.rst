@@ -214,15 +214,15 @@ bench at tt, done at 188 us with the reset released at 40 us).
 
 .. figure:: trim_trials.png
 
-   The five trials at tt, after the test charge in the wait, whose two edges lie near 78 and
-   84 us. Above, out and the two comparator caps. Below, the shaper's own
+   The five trials at tt, after the test charge in the wait, whose two edges lie near 82 and
+   88 us. Above, out and the two comparator caps. Below, the shaper's own
    change from hold to sample against what the comparator holds, with the code of each
    trial (channel bench at tt, make plots).
 
-In that run the search found code 14, 0.67 code from the balance that its own trials give,
-with no wrong decision. The comparator held the shaper's change to within 0.015 mV. Over the
-corners the search found codes 13 to 16 and over ten mismatch samples codes 8 to 21, and the
-tail at the found code stayed within 0.56% of the peak (whole sign-off run).
+In that run the search found code 15, 0.08 code from the balance that its own trials give,
+with no wrong decision. The comparator held the shaper's change to within 0.018 mV. Over the
+corners the search found codes 15 to 16 and over ten mismatch samples codes 9 to 17, and the
+tail at the found code stayed within 0.40% of the peak (whole sign-off run of 2044675).
 
 The power-up trim must run with the detector dark, and asserting rst_n and releasing it starts
 the search again. A detector hit adds its own pulse to the trial that it falls in. With 1 fC
@@ -239,11 +239,10 @@ the decision.
    Shaper output 5 us after the 20 fC test charge at every code, the quantity that each
    trial compares (code_sweep bench at tt, make plots).
 
-One code moves that output by 0.41 mV at tt, and the sweep crosses zero at code 15.1 (make
-plots). The
-largest step lies 21% off the mean step at tt and 32% at ss_cold (sweep_step_spread row, whole
-sign-off run). Untrimmed, at code 0, the tail is 1.60 to 1.87% of the peak over the corners
-(untrimmed_undershoot row, whole sign-off run).
+One code moves that output by 0.51 mV at tt, and the sweep crosses zero at code 15.3 (make
+plots). The largest step lies 23% off the mean step at tt and 31% at ss_cold
+(sweep_step_spread row, whole sign-off run of 2044675). Untrimmed, at code 0, the tail is 1.84
+to 2.26% of the peak over the corners (untrimmed_undershoot row, same run).
 
 Pulse response
 --------------
@@ -292,8 +291,8 @@ at 100 GHz (enc row, whole sign-off run of 2044675).
    Share of the output noise power by source at tt, an estimate from .noise (noise bench,
    make plots).
 
-The shaper amplifier and Mf give the largest shares, 28% and 19%. The input device gives
-about 12%, and the leakage's shot noise about 10%.
+The shaper amplifier and Mf give the largest shares, 30% and 19%. The input device gives
+about 11%, and the leakage with its bias resistor about 10% (make plots on 2044675).
 
 Leakage range
 -------------

@@ -68,8 +68,9 @@ proc role {roles source} {
 # no other entry extends are summed.
 set file [file join $folder noise_contributions.txt]
 set text [meas::read_text $file]
-if {![regexp -line {^enc_e = (\S+)} $text -> enc] || ![regexp -line {^onoise_total = (\S+)} $text -> total]} {
-    error "$file holds no enc_e or onoise_total"
+if {![regexp -line {^enc_e = (\S+)} $text -> enc] || ![regexp -line {^onoise_total = (\S+)} $text -> total]
+        || ![regexp -line {^enc_stop_mhz = (\S+)} $text -> stop_mhz]} {
+    error "$file holds no enc_e, onoise_total or enc_stop_mhz"
 }
 set entries [dict create]
 foreach {match source value} [regexp -all -inline -line {^onoise_total[._](\S+) = (\S+)$} $text] {
@@ -108,7 +109,7 @@ gnuplot $png "
 set label 1 sprintf(\"Output noise power by source at tt (noise bench)\\nan estimate from .noise, ENC %.0f e rms\", $enc) at screen 0.5, 0.95 center
 set tmargin 4
 set grid x
-set xlabel 'share of the output noise power, 1 kHz to 100 MHz (%)'
+set xlabel sprintf('share of the output noise power, 1 kHz to %g GHz (%%)', $stop_mhz / 1000.0)
 set yrange \[-0.6:[llength $rows] - 0.4\]
 set xrange \[0:*\]
 set offsets 0, 6, 0, 0
