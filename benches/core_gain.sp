@@ -6,8 +6,8 @@ core_gain: charge gain of the core alone, the step of pa for a 10 fC detector pu
 * BIAS
 * The bias block's outputs at tt, from the levels bench's operating point. The configuration
 * gives each corner its own, since vret, vwell and vgf follow the input level.
-.param bias_vbn=0.982 bias_vcn=1.560 bias_vbp=0.619 bias_vgf=0.686
-.param bias_vret=1.218 bias_vwell=1.400 bias_vref=1.218
+.param bias_vbn=0.982 bias_vcn=1.331 bias_vbp=0.619 bias_vgf=0.707
+.param bias_vret=1.226 bias_vwell=1.351 bias_vref=1.226
 VBN vbns 0 {bias_vbn}
 VCN vcns 0 {bias_vcn}
 VBP vbps 0 {bias_vbp}

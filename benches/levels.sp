@@ -32,6 +32,16 @@ let vret_offset_mv = (v(xch.vret) - v(in)) * 1000
 let unit_vsg_v = v(in) - v(xch.vgf)
 echo "vgf_v = $&vgf_v"
 echo "vgfn_v = $&vgfn_v"
+let vbn_v = v(xch.xo.vbn)
+let vbp_v = v(xch.xo.vbp)
+let vret_v = v(xch.vret)
+let vwell_v = v(xch.vwell)
+let vref_v = v(xch.vref)
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+echo "vret_v = $&vret_v"
+echo "vwell_v = $&vwell_v"
+echo "vref_v = $&vref_v"
 echo "in_v = $&in_v"
 echo "pa_rest_v = $&pa_rest_v"
 echo "vret_offset_mv = $&vret_offset_mv"

@@ -21,7 +21,7 @@ the residual tail of a shaped pulse after trim, at most 1.5% of the peak.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | ip/bias.spice | beta multiplier with start-up, filtered mirrors, a 1/20 replica of the preamplifier for the input level, a saturated replica for the feedback gates, unity-gain buffers for vgf, vgfn, vref, vret and vwell, and triode PMOS filters on vref, vcn and the shaper's vbn2 |
+| bias | ip/bias.spice | beta multiplier with start-up, filtered mirrors, a 1/20 replica of the preamplifier for the input level, a saturated replica for the feedback gates, a cascode level one Vgs above a PTAT drop, unity-gain buffers for vgf, vgfn, vref, vret and vwell, and triode PMOS filters on vref, vcn and the shaper's vbn2 |
 | core | ip/core.spice | the drawn cell: preamp and pole_zero |
 | preamp | ip/preamp.spice | lvt PMOS-input folded cascode, Cf of 100 fF MIM, feedback unit Mf, reset switch, Cinj of 20 fF MIM with its inverter from vtp |
 | fb_unit | ip/fb_unit.spice | the feedback unit (a T of three pfet_01v8_lvt in triode) and its fractions |
@@ -91,7 +91,8 @@ prints these rows as "on the schematic", since not every block is extracted; its
 blocks that stay schematic. Mismatch samples are fixed-seed at tt. The full table is
 build/signoff/channel/spec/table.md after a run, and signoff/pending lists what is open.
 `signoff run signoff/core.toml` passes DRC, LVS, extraction and the core's charge-gain row
-(7.64 to 9.66 mV/fC against 7.3 to 10.7).
+(7.66 to 9.74 mV/fC against 7.3 to 10.7, from a core run with the corner levels of the present
+bias block).
 
 | Row | Limit | Result | Margin |
 |---|---|---|---|
