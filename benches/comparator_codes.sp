@@ -14,8 +14,8 @@ comparator_codes: comparator offset against one code step of the channel's trial
 .option reltol={reltol}
 
 * CHANNEL TRIALS
-* A test charge with no decision, then trials at first_code and second_code from 28 and
-* 52 us, each control 5 ns after a falling clock edge as the logic moves them. Both trials
+* A test charge with no decision, then trials of 20 cycles at first_code and second_code
+* from 28 and 48 us, each control 5 ns after a falling clock edge as the logic moves them. Both trials
 * then follow the fall of an earlier test charge, as every trial of the search does. The
 * code moves at the first trial's read.
 .param change=36.005u
@@ -78,10 +78,10 @@ alterparam qdet = 0
 reset
 
 alter @VCLK[pulse] = [ 0 $&vdd 0.5u 2n 2n 498n 1u ]
-alter @VHOLD[pulse] = [ $&vdd 0 29.005u 3n 3n 6.997u 24u ]
-alter @VSAMPLE[pulse] = [ $&vdd 0 35.005u 3n 3n 0.997u 24u ]
-alter @VSTROBE[pulse] = [ 0 $&vdd 35.005u 3n 3n 0.997u 24u ]
-alter @VINJ[pulse] = [ 0 $&vdd 6.005u 3n 3n 5.997u 24u ]
+alter @VHOLD[pulse] = [ $&vdd 0 29.005u 3n 3n 6.997u 20u ]
+alter @VSAMPLE[pulse] = [ $&vdd 0 35.005u 3n 3n 0.997u 20u ]
+alter @VSTROBE[pulse] = [ 0 $&vdd 35.005u 3n 3n 0.997u 20u ]
+alter @VINJ[pulse] = [ 0 $&vdd 10.005u 3n 3n 5.997u 20u ]
 
 save v(out) v(xch.xo.xc.vs) v(xch.xo.xc.vb) v(ramp_in) v(ramp_comp)
 tran 5n $&stop
@@ -90,8 +90,8 @@ tran 5n $&stop
 * What the channel's comparator holds just before the clock edge inside each strobe
 meas tran first_vs find v(xch.xo.xc.vs) at=35.4995u
 meas tran first_vb find v(xch.xo.xc.vb) at=35.4995u
-meas tran second_vs find v(xch.xo.xc.vs) at=59.4995u
-meas tran second_vb find v(xch.xo.xc.vb) at=59.4995u
+meas tran second_vs find v(xch.xo.xc.vs) at=55.4995u
+meas tran second_vb find v(xch.xo.xc.vb) at=55.4995u
 let held_first_mv = (first_vs - first_vb) * 1000
 let held_second_mv = (second_vs - second_vb) * 1000
 let code_step_mv = (held_second_mv - held_first_mv) / (first_code - second_code)

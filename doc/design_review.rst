@@ -159,7 +159,8 @@ the bench named, on the extracted core unless the schematic is named.
        own change less 0.54 mV.
      - breaks the trim
      - inject fell at step 12 and sent a test charge of the other sign, whose tail reached the
-       next trial. It now falls at the read, in a trial of 24 cycles. The measurement read out
+       next trial. It then fell at the read, in a trial of 24 cycles (20 cycles again since
+       the review of the built channel). The measurement read out
        exactly at each switch's edge, where the switch kicks out by a few mV for some 10 ns,
        and now reads it 2 ns ahead.
      - Fit of the held difference against the shaper's change over the five trials: 1.003
@@ -206,7 +207,8 @@ the bench named, on the extracted core unless the schematic is named.
        1.7 V the search ends at code 2.
      - breaks INL and the trim range at ff, 85 C
      - The preamplifier's load left saturation (design notes). It runs at 10 uA, and the fixed
-       part of the array is 8.75 units, which centres the balance.
+       part of the array was 8.75 units, which centred the balance (8.25 units since the
+       shorter R1, design notes).
      - Rows inl_ff_hot (0.31%) and levels_headroom_ff_hot (0.22 V, open after three
        attempts). code_sweep bench: balance 14.6 to 15.8 at the corners and 13.2 to 17.6 at
        the crossings.
@@ -236,8 +238,8 @@ the bench named, on the extracted core unless the schematic is named.
      - The linearity bench finds its own code by the search's binary steps on static codes,
        then sweeps 1 to 20 fC. The stated cause, forward-biased wells, is not the cause
        (design notes).
-     - linearity bench, rows inl_corners and gain_20fc at every corner: ff_cold open at
-       1.03%.
+     - linearity bench, rows inl_corners and gain_20fc at every corner: ff_cold then open at
+       1.03%, met at 0.84% since the shorter R1 (whole sign-off run of 2044675).
 
 Review of the built channel
 ---------------------------
@@ -291,8 +293,9 @@ sign-off run is named.
        over mismatch.
      - limits the main figure over mismatch
      - Reported as a row; an offset-cancelled search is later work.
-     - comparator_codes bench, row comparator_offset_codes: 1.12 codes sigma over ten
-       samples at tt (whole sign-off run of 2044675).
+     - comparator_codes bench, row comparator_offset_codes: 0.97 codes sigma over ten
+       samples at tt, with its trials on the 20-cycle schedule (1.12 codes in the whole
+       sign-off run of 2044675, whose trials were still 24 cycles).
    * - The leakage range was stated from tt alone; at ss_hot with 3 nA pa's headroom is
        0.302 V.
      - overstates the datasheet

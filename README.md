@@ -125,7 +125,7 @@ The project's own rows:
 | Comparator's held error, trial bench, every corner | 0.1 mV | 0.031 mV at ss_hot | 0.069 mV |
 | Search: wrong decisions / distance from balance, every corner | 0 / -1 to 1 code | 0 / -0.45 code at ss_hot | 0.55 code |
 | Trial period of the search, logic testbench | exactly 20 us | 20 us | met |
-| Comparator offset in codes, sigma of 10 samples (reported) | none | 1.12 codes | |
+| Comparator offset in codes, sigma of 10 samples (reported) | none | 0.97 codes (comparator_codes bench at tt on the 20-cycle trial, after the run above) | |
 | Code step, every corner | 0.1 LSB | 0.041 LSB at ss_hot | 0.059 LSB |
 | Code sweep largest step off the mean, every corner | 50 % | 31 % at ss_cold | 19 % |
 | vgf, every corner | 0.2 V | 0.255 V at ss_cold | 55 mV |
