@@ -30,8 +30,10 @@ Ports
      - Detector. It sits a Vsg below VDD, so the detector returns to vdd.
    * - out
      - output
-     - Shaper output, a falling pulse from a baseline near 1.19 V at tt (pulse bench, make
-       plots).
+     - Shaper output, a falling pulse from a baseline near 1.20 V at tt (pulse bench at tt on
+       a4cdfbc). It drives the on-chip comparator and its route only: the shaper's phase
+       margin is shown with that load alone (the comparator and 30 fF of route), so any
+       further load, such as a pad, a probe or a discriminator, needs a buffer.
    * - comp
      - output
      - Comparator decision, high when the trial's tail is positive.
@@ -108,9 +110,15 @@ pulses come at 25 and 33 us, and the trim logic leaves its own reset at 40 us.
 
 The detector must return to vdd and be decoupled to vdd at the chip. The input follows the
 supply through the input device, and vref and vcn are filtered onto caps to vdd for the same
-reason, so that the whole channel moves with vdd. A 1 mV step of vdd then puts at most 394 e
-into the channel at ss_hot, against the ENC limit of 450 e (supply_step row, whole sign-off
-run of 2044675).
+reason, so that the whole channel moves with vdd. A 1 mV step of vdd with a 100 ns edge then
+puts at most 394 e into the channel at ss_hot, against the ENC limit of 450 e (supply_step row,
+whole sign-off run of 2044675). That figure is read through a second CR-RC of 500 ns that the
+bench adds after out, as a following shaping stage would read it, and the 10 fC pulse that
+scales it passes through the same filter. out itself moves further. The filter passes only
+the step's edge, while out settles 0.87 to 0.90 mV off its earlier level, 0.90 mV at ss_hot
+(out_shift_mv, supply_step bench at each corner on a4cdfbc). The bench prints no figure for
+the largest move of out itself, so decoupling sized from the 394 e holds only behind such a
+second stage.
 
 Production settings
 -------------------
@@ -152,9 +160,9 @@ spread from the gain setting.
 
 The second pulse is needed because tsel moves the gain by about 4%. The comparator's clock
 must stay off during these pulses, because each decision kicks about 30 mV into out for some
-100 ns, which the tester would read as the peak. At the four corners the pulse bench chose
-tsel and gsel of 1 and 1 at tt, 0 and 0 at ss_hot and ss_cold, and 3 and 3 at ff_cold (make
-plots).
+100 ns, which the tester would read as the peak. At the four corners the pulse bench printed
+tsel and gsel (test_trim_tsel and test_trim_gsel) of 2 and 2 at tt, 0 and 0 at ss_hot, 1 and
+0 at ss_cold, and 3 and 3 at ff_cold (pulse bench at each corner on a4cdfbc).
 
 Power-up trim
 -------------

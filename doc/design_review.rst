@@ -349,3 +349,8 @@ sign-off run is named.
        XMB7's 12.6 nA is from the operating point, and the README's results follow the whole
        run that it names.
      - reading.
+   * - Datasheet: tsel and gsel of 1 and 1 at tt, the supply step's 394 e read as out's own,
+       no load stated for out.
+     - misleads a user
+     - Settings as printed; the second CR-RC named; out drives the comparator only.
+     - pulse and supply_step benches, four corners.

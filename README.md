@@ -58,6 +58,7 @@ inject 13 us before its hold.
 | inject | logic to preamp | a step on Cinj, 20 fC into the input |
 | trim[4:0] | logic to pole_zero | steers the trim units' far ends to x (1) or vret (0) |
 | done | logic out | the search has ended; the switches stay open |
+| out | shaper to comparator | the shaped pulse; it drives the on-chip comparator and its route only, and any further load needs a buffer, since the shaper's phase margin is shown with that load alone |
 
 ## Supply and detector return
 
@@ -66,7 +67,12 @@ VDD: its bias comes through a resistor and it is decoupled to VDD at the chip. A
 then moves both of its ends together. vref and vcn are filtered onto caps to VDD for the same
 reason, so that x and the fold node follow the supply as the input and pa do. The benches model
 the detector so (benches/board.inc), and the supply_step bench holds the charge that a 1 mV
-step of VDD puts into the channel to the specification's ENC.
+step of VDD with a 100 ns edge puts into the channel to the specification's ENC. It reads that
+charge through a second CR-RC of 500 ns that it adds after out, as a following shaping stage
+would, and scales it by a 10 fC pulse through the same filter. out itself moves further: the
+filter passes only the step's edge, while out settles 0.87 to 0.90 mV off its earlier level
+(out_shift_mv, supply_step bench at each corner on a4cdfbc), and the bench prints no figure
+for the largest move of out itself.
 
 ## Layout
 
@@ -134,7 +140,7 @@ The project's own rows:
 | pa headroom at ff, 1.9 V, 85 C | 0.35 V | 0.216 V | open, out of reach |
 | INL at the found code, every corner / ff, 1.9 V, 85 C | 1 % | 0.84 % at ff_cold / 0.63 % | 0.16 % |
 | Gain at 20 fC at the found code, every corner | 17 to 23 mV/fC | 19.0 to 22.2 mV/fC | 0.75 mV/fC |
-| Charge from a 1 mV supply step, every corner | 450 e | 394 e at ss_hot | 56 e |
+| Charge from a 1 mV supply step with a 100 ns edge, read through a second CR-RC of 500 ns after out, every corner | 450 e | 394 e at ss_hot | 56 e |
 | Decay constant of pa at 1 nA, every corner | 7 to 13 us | 2.53 to 5.63 us | open, out of reach |
 | Model's array, sum of bits against the full code, every corner | 0.5 % | 0.078 to 0.17 % | 0.33 % |
 
