@@ -114,9 +114,10 @@ reason, so that the whole channel moves with vdd. A 1 mV step of vdd with a 100 
 puts at most 394 e into the channel at ss_hot, against the ENC limit of 450 e (supply_step row,
 whole sign-off run of 2044675). That figure is read through a second CR-RC of 500 ns that the
 bench adds after out, as a following shaping stage would read it, and the 10 fC pulse that
-scales it passes through the same filter. out itself moves further. The filter passes only
-the step's edge, while out settles 0.87 to 0.90 mV off its earlier level, 0.90 mV at ss_hot
-(out_shift_mv, supply_step bench at each corner on a4cdfbc). The bench prints no figure for
+scales it passes through the same filter. out itself moves further. The filter's largest
+move is 0.31 to 0.42 mV (step_high and step_low), while out, which the filter passes only
+through the step's edge, settles 0.87 to 0.90 mV off its earlier level, 0.90 mV at ss_hot
+(out_shift_mv; supply_step bench at each corner on a4cdfbc). The bench prints no figure for
 the largest move of out itself, so decoupling sized from the 394 e holds only behind such a
 second stage.
 

@@ -70,9 +70,10 @@ the detector so (benches/board.inc), and the supply_step bench holds the charge 
 step of VDD with a 100 ns edge puts into the channel to the specification's ENC. It reads that
 charge through a second CR-RC of 500 ns that it adds after out, as a following shaping stage
 would, and scales it by a 10 fC pulse through the same filter. out itself moves further: the
-filter passes only the step's edge, while out settles 0.87 to 0.90 mV off its earlier level
-(out_shift_mv, supply_step bench at each corner on a4cdfbc), and the bench prints no figure
-for the largest move of out itself.
+filter's largest move is 0.31 to 0.42 mV, while out settles 0.87 to 0.90 mV off its earlier
+level, a shift that the filter passes only through the step's edge (step_high, step_low and
+out_shift_mv; supply_step bench at each corner on a4cdfbc). The bench prints no figure for the
+largest move of out itself.
 
 ## Layout
 
